@@ -1,0 +1,47 @@
+* psrr  input-referred rejection of 20 mVpp 1 MHz ripple on VDD
+* ==============================================================================
+* psrr.sp  held input, ripple over two periods after eight warm-up cycles
+* ==============================================================================
+.include benches/fixture.spice
+.include benches/initial_state.spice
+* The ripple in the residue is tens of microvolts, within the default
+* reltol's Newton tolerance on 0.6 V nodes, so the tolerance is tightened here.
+.option num_threads=1 reltol=3e-4
+.param period=100n
+
+* ------------------------------------------------------------------------------
+* Supply with ripple from 800 ns, references, clock
+* ------------------------------------------------------------------------------
+vdd     vdd    0      sin({vdd} 10m 1meg 800n 0 0)
+xsrc    refp refn cm ibias vdd 0  bench_sources
+vclk    clks   0      pulse(0 {vdd} 10n 100p 100p 49.9n {period})
+rclk    clks   clk    50
+cclk    clk    0      100f   $ clock line and pad
+vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
+
+* ------------------------------------------------------------------------------
+* Input held at +0.1 V through the 200 ohm driver, flash running free
+* ------------------------------------------------------------------------------
+vin     vin    0      0.1
+binp    inps   0      v = {vcm} + v(vin)/2
+binn    inns   0      v = {vcm} - v(vin)/2
+rinp    inps   inp    200
+rinn    inns   inn    200
+vforce  force  0      0
+vfc2    fc2    0      0
+vfc1    fc1    0      0
+vfc0    fc0    0      0
+
+* ------------------------------------------------------------------------------
+* Stage and back end
+* ------------------------------------------------------------------------------
+xdut    vdd 0 inp inn refp refn cm ibias clk force fc2 fc1 fc0 resp resn
++       t0 t1 t2 t3 t4 t5 phi2e  bidfront
+xbe     resp resn phi2e holdp holdn cm reset vdd 0  backend
+
+.control
+save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
+tran 1n 2825n uic
+write bench.raw
+.endc
+.end

@@ -1,0 +1,21 @@
+* ramp  stage converting a 100-cycle ramp over 0.95 of full scale
+* ==============================================================================
+* ramp.sp  forced-code weights, then a ramp from -0.475 to +0.475 V
+* ==============================================================================
+.include benches/fixture.spice
+.include benches/stage_sources.spice
+.include benches/initial_state.spice
+.option num_threads=1
+
+* ------------------------------------------------------------------------------
+* Ramp from cycle 32 to the end of cycle 131
+* ------------------------------------------------------------------------------
+vramp   ramp   held   pwl(0 0 3200n 0 3200.1n -0.475 13200n 0.475)
+rramp   ramp   vin    1m
+
+.control
+save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
+tran 1n 13225n uic
+write bench.raw
+.endc
+.end

@@ -1,0 +1,294 @@
+# ==============================================================================
+# bench.py  post-processing of the stage benches
+# ==============================================================================
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bidfront import measure
+from bidfront.measure import LSB_10, THRESHOLDS, MeasureError
+from bidfront.rawfile import RawError, read
+
+WARM          = 8           # warm-up cycles ahead of the forced codes
+FORCED        = 24          # forced-code cycles, two a code
+HOLD_READ     = 5e-9        # back-end hold read after the PHI2E fall, s
+SAMPLE_LEAD   = 0.12e-9     # both networks read this long before PHI1 falls, s
+CIN           = 40e-15      # flash input capacitor, F
+CTH           = np.array([12.5, 7.5, 2.5, 2.5, 7.5, 12.5]) * 1e-15
+CTOP_FLASH    = 10e-15      # flash top-plate parasitic budget, F
+CSM           = 600e-15     # MDAC sampling capacitance a side, F
+CTOP_MDAC     = 60e-15      # OTA input, switch and wire on the MDAC top plate, F
+SETTLE_LIMIT  = 1e-4        # two cycles of one forced code agree within, V
+BITS          = ["v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)"]
+
+
+class BenchError(RuntimeError):
+    """A bench record that cannot give its figures."""
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ==============================================================================
+# Stage record
+# ==============================================================================
+
+class StageRecord:
+    """Per-cycle residue, code and flash readings of a stage transient."""
+
+    def __init__(self, vectors, flash=False):
+        self.vectors = vectors
+        time = vectors["time"]
+        clock = vectors["v(clk)"]
+        level = 0.5 * float(np.max(clock))
+        self.clock_falls = measure.crossings(time, clock, level, "fall")
+        falls = measure.crossings(time, vectors["v(phi2e)"], level, "fall")
+
+        # one sample per amplify phase, the first PHI2E fall after each CLK fall
+        sample_times = []
+        for fall in self.clock_falls:
+            later = falls[falls > fall]
+            if later.size == 0:
+                break
+            sample_times.append(later[0])
+        self.sample_times = np.array(sample_times)
+        if self.sample_times.size == 0:
+            raise BenchError("no PHI2E fall after a CLK fall: the stage never sampled")
+        read_at = self.sample_times + HOLD_READ
+        read_at = read_at[read_at <= time[-1]]
+        self.sample_times = self.sample_times[:read_at.size]
+        self.residues = (measure.sample(time, vectors["v(holdp)"], read_at)
+                         - measure.sample(time, vectors["v(holdn)"], read_at))
+        bits = np.column_stack([measure.sample(time, vectors[name], self.sample_times) > level
+                                for name in BITS])
+        self.codes = measure.thermometer_code(bits)
+        self.inputs = measure.sample(time, vectors["v(vin)"], self.clock_falls[:read_at.size])
+        if flash:
+            self.mdac_held, self.flash_held = self._held_charges(level)
+
+    def _held_charges(self, level):
+        """Charge-equivalent samples of both networks after the top plates open.
+
+        The top plates float from the PHI1E fall while the bottom plates still
+        track, so bottom minus (Ctotal / Csignal) times top is the value that
+        each network froze, whatever the plates have moved since.
+        """
+        time = self.vectors["time"]
+        falls = measure.crossings(time, self.vectors["v(xdut.phi1)"], level, "fall")
+        at = []
+        for fall in self.clock_falls[:self.residues.size]:
+            later = falls[falls > fall]
+            if later.size == 0:
+                raise BenchError("PHI1 did not fall after a CLK fall")
+            at.append(later[0] - SAMPLE_LEAD)
+        at = np.array(at)
+
+        def differential(positive, negative):
+            return (measure.sample(time, self.vectors[positive], at)
+                    - measure.sample(time, self.vectors[negative], at))
+
+        bottom = np.mean([differential(f"v(xdut.bp{k})", f"v(xdut.bn{k})") for k in range(1, 5)], axis=0)
+        mdac = bottom - (1 + CTOP_MDAC / CSM) * differential("v(xdut.tmp)", "v(xdut.tmn)")
+        flash_bottom = differential("v(xdut.finp)", "v(xdut.finn)")
+        flash = np.column_stack([
+            flash_bottom - (1 + (CTH[k - 1] + CTOP_FLASH) / CIN)
+            * differential(f"v(xdut.tp{k})", f"v(xdut.tn{k})") for k in range(1, 7)])
+        return mdac, flash
+
+    def need(self, cycles):
+        if self.residues.size < cycles:
+            raise BenchError(f"record holds {self.residues.size} cycles, the bench needs {cycles}")
+
+    def weights(self):
+        """Step weights from the forced cycles, checked against the forced codes."""
+        self.need(WARM + FORCED)
+        forced = slice(WARM, WARM + FORCED)
+        expected = np.array([code for _, code in measure.forced_schedule()])
+        wrong = np.nonzero(self.codes[forced] != expected)[0]
+        if wrong.size:
+            raise BenchError(f"forced code not taken in forced cycle {int(wrong[0])}: "
+                             f"T gives {int(self.codes[forced][wrong[0]])}, "
+                             f"forced {int(expected[wrong[0]])}")
+        return measure.step_weights(self.residues[forced], SETTLE_LIMIT)
+
+
+def run_file(name):
+    """A file that the deck wrote in its run folder."""
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def load(names, flash=False):
+    try:
+        vectors = read(run_file("bench.raw"), ["time", "v(clk)", "v(phi2e)", "v(holdp)", "v(holdn)", "v(vin)"]
+                       + BITS + names)
+    except RawError as error:
+        raise BenchError(str(error)) from error
+    return StageRecord(vectors, flash)
+
+
+def decoded(record, weights, cycles):
+    """Stage input from the quantized residue, as the 8-bit back end gives it."""
+    span = slice(WARM + FORCED, WARM + FORCED + cycles)
+    record.need(WARM + FORCED + cycles)
+    return measure.decode(measure.backend(record.residues[span]), record.codes[span], weights)
+
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+
+SAMPLE_NAMES = (["v(xdut.phi1)", "v(xdut.tmp)", "v(xdut.tmn)", "v(xdut.finp)", "v(xdut.finn)"]
+                + [f"v(xdut.bp{k})" for k in range(1, 5)] + [f"v(xdut.bn{k})" for k in range(1, 5)]
+                + [f"v(xdut.tp{k})" for k in range(1, 7)] + [f"v(xdut.tn{k})" for k in range(1, 7)])
+
+
+def sine(arguments):
+    record = load(SAMPLE_NAMES, flash=True)
+    weights, worst = record.weights()
+    emit("settle_mv", worst * 1e3)
+    for k, weight in enumerate(weights, 1):
+        emit(f"weight{k}_mv", weight * 1e3)
+    values = decoded(record, weights, arguments.cycles)
+    emit("sndr_db", measure.sndr_db(values, arguments.tone))
+
+    # aperture: every held charge mapped to the input on the held thresholds
+    forced = slice(WARM, WARM + FORCED)
+    span = slice(WARM + FORCED, WARM + FORCED + arguments.cycles)
+    held = record.inputs[forced]
+    slope, offset = measure.linear_map(held, record.mdac_held[forced])
+    mdac = slope * record.mdac_held[span] + offset
+    worst = 0.0
+    for k in range(6):
+        slope_k, offset_k = measure.linear_map(held, record.flash_held[forced, k])
+        flash = slope_k * record.flash_held[span, k] + offset_k
+        peak = measure.aperture_peak(mdac, flash)
+        emit(f"aperture{k + 1}_mv", peak * 1e3)
+        worst = max(worst, abs(peak))
+    emit("aperture_mv", worst * 1e3)
+
+
+def ramp(arguments):
+    record = load([])
+    weights, worst = record.weights()
+    emit("settle_mv", worst * 1e3)
+    values = decoded(record, weights, arguments.cycles)
+    span = slice(WARM + FORCED, WARM + FORCED + arguments.cycles)
+    error = measure.line_error(values, record.inputs[span])
+    emit("max_error_lsb", error / LSB_10)
+
+
+def settling(arguments):
+    record = load([])
+    pairs = [tuple(int(i) for i in pair.split(":")) for pair in arguments.pairs.split(",")]
+    record.need(max(max(pair) for pair in pairs) + 1)
+    worst = 0.0
+    for normal, stretched in pairs:
+        worst = max(worst, abs(record.residues[normal] - record.residues[stretched]))
+    check = arguments.check.split(":")
+    ok, step = measure.settle_check(record.residues[[int(check[0]), int(check[1])]], SETTLE_LIMIT)
+    emit("settle_mv", step * 1e3)
+    if not ok:
+        raise BenchError(f"repeated normal cycles differ by {step * 1e3:.3f} mV: not settled")
+    emit("error_mv", worst * 1e3)
+
+
+def psrr(arguments):
+    record = load([])
+    record.need(arguments.warm + arguments.cycles)
+    ok, step = measure.settle_check(record.residues[arguments.warm - 2: arguments.warm], SETTLE_LIMIT)
+    emit("settle_mv", step * 1e3)
+    if not ok:
+        raise BenchError(f"residue still moves by {step * 1e3:.3f} mV before the ripple: not settled")
+    values = record.residues[arguments.warm: arguments.warm + arguments.cycles]
+    emit("psrr_db", measure.psrr_db(values, arguments.periods, arguments.ripple, 4.0))
+
+
+def startup(arguments):
+    vectors = read(run_file("bench.raw"), ["time", "v(clk)", "v(phi2e)", "v(holdp)", "v(holdn)",
+                                 "v(resp)", "v(resn)"])
+    time = vectors["time"]
+    level = 0.5 * float(np.max(vectors["v(clk)"]))
+    falls = measure.crossings(time, vectors["v(phi2e)"], level, "fall")
+    falls = falls[(falls > arguments.ramp_end) & (falls + HOLD_READ <= time[-1])]
+    if falls.size < 10:
+        raise BenchError(f"only {falls.size} PHI2E falls after the supply ramp")
+    residues = (measure.sample(time, vectors["v(holdp)"], falls + HOLD_READ)
+                - measure.sample(time, vectors["v(holdn)"], falls + HOLD_READ))
+    common = 0.5 * (measure.sample(time, vectors["v(resp)"], falls)
+                    + measure.sample(time, vectors["v(resn)"], falls))
+    final_residue = residues[-3:].mean()
+    final_common = common[-3:].mean()
+    ok, step = measure.settle_check(residues[-3:], SETTLE_LIMIT)
+    emit("settle_mv", step * 1e3)
+    if not ok:
+        raise BenchError("residue still moves at the end of the record: never settled")
+    first_residue = measure.first_settled(residues, final_residue, arguments.residue_tolerance)
+    first_common = measure.first_settled(common, final_common, arguments.common_tolerance)
+    if first_residue is None or first_common is None:
+        raise BenchError("residue or common mode never settled")
+    emit("common_mode_v", final_common)
+    emit("cycles", max(first_residue, first_common) + 1)
+
+
+def comparator(arguments):
+    path = run_file("trips.csv")
+    if not path.is_file():
+        raise BenchError("trips.csv is missing")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) != 6:
+        raise BenchError(f"trips.csv holds {len(rows)} comparators, not 6")
+    try:
+        thresholds = np.array([float(row["threshold_mv"]) for row in rows])
+        trips = np.array([float(row["trip_mv"]) for row in rows])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"trips.csv is garbled: {error}") from error
+    if not np.all(np.isfinite(trips)):
+        raise BenchError("trips.csv holds a trip that is not a number")
+    offsets = trips - thresholds
+    for k, offset in enumerate(offsets, 1):
+        emit(f"offset{k}_mv", offset)
+    emit("offset_mv", abs(measure.largest_magnitude(offsets)))
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bidfront.bench")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    sub = benches.add_parser("sine")
+    sub.add_argument("--cycles", type=int, default=100)
+    sub.add_argument("--tone", type=int, default=49)
+    sub = benches.add_parser("ramp")
+    sub.add_argument("--cycles", type=int, default=100)
+    sub = benches.add_parser("settling")
+    sub.add_argument("--pairs", required=True, help="normal:stretched cycle pairs")
+    sub.add_argument("--check", required=True, help="two repeated normal cycles")
+    sub = benches.add_parser("psrr")
+    sub.add_argument("--warm", type=int, default=8)
+    sub.add_argument("--cycles", type=int, default=20)
+    sub.add_argument("--periods", type=int, default=2)
+    sub.add_argument("--ripple", type=float, default=10e-3)
+    sub = benches.add_parser("startup")
+    sub.add_argument("--ramp-end", type=float, default=1e-6)
+    sub.add_argument("--residue-tolerance", type=float, default=0.5e-3)
+    sub.add_argument("--common-tolerance", type=float, default=10e-3)
+    benches.add_parser("comparator")
+    arguments = parser.parse_args(argv)
+    try:
+        globals()[arguments.bench](arguments)
+    except (BenchError, MeasureError, RawError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

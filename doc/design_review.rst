@@ -1,0 +1,146 @@
+==============================
+bidfront design review results
+==============================
+
+1. Review of the architecture plan
+==================================
+
+The plan was reviewed before design by working concrete failing cases through
+it by reading and arithmetic. Each finding, its severity, the fix or the reason
+for none, and the test or run that covers it are given in the following table.
+The status column names the run of this first cut that shows the finding, or
+says that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - A latch offset reaches the input multiplied by (Cin + Cth + Cpar)/Cin,
+       about 1.56 for the outer comparators, not divided by it, so a latch
+       sized to the old budget gives 73 mV at the input.
+     - serious
+     - Offset referred the right way, latch sigma at most 6 mV, worst of six
+       taken as 3.3 sigma.
+     - comparator bench through the real sampler, Cin, Cth and bottom-plate
+       switches. STATUS_R1
+   * - R2
+     - With the Cin and Cth bottom plates moving on the latch edge, a 10 ps
+       lead in a 60 ps integration moves the outer threshold by 62.5 mV.
+     - serious
+     - The plates move on the fall of PHI1, and the latch fires on PHIC
+       about 0.4 ns later.
+     - comparator bench and the top-plate settling before PHIC at ss_cold and
+       ff_cold. STATUS_R2
+   * - R3
+     - The PHI1E top-plate switches and their tree sat outside the drawn
+       sampler, so the extracted network would miss half of each time
+       constant.
+     - serious
+     - Both networks' PHI1E top-plate switches and the PHI1E tree are in the
+       sampler cell, ratioed 15 to 1 a comparator.
+     - sine bench aperture_mv. Met on the schematic, the sampler is not
+       drawn yet (open).
+   * - R4
+     - At ss_cold an NMOS top-plate switch at VCMI with its gate at VDD has
+       0.38 V of drive, a 6 ns time constant, unratioed against the flash.
+     - serious
+     - Top-plate switches STATUS_R4_FIX, with (RS + Rtop) C the matched
+       quantity.
+     - sine bench aperture_mv at ss_cold. STATUS_R4
+   * - R5
+     - Averaging 64 back-end codes with 0.16 LSB of noise biases each stored
+       weight by up to 0.4 LSB.
+     - serious
+     - Four dither levels a quarter LSB apart in the engine, and analog
+       residue differences in the transistor benches.
+     - calibration bench (not built yet, open) and sine bench sndr_db at tt.
+       The transistor half is in place: the sine and ramp benches take the
+       analog difference of the forced residues.
+   * - R6
+     - CLK at 50% duty cannot make the track edges from its rising edge
+       alone, and FORCE and FCODE launched in PHI2 reached the DAC late.
+     - serious
+     - Edges from both CLK edges, decoder latch transparent only in PHI1.
+     - sine and ramp benches fail when the two cycles of a forced code differ
+       by more than 0.1 mV, and when T does not show the forced code.
+       STATUS_R6
+   * - R7
+     - Benches that record from cycle 1 read a start-up tail as a failure.
+     - serious
+     - Designed initial state, warm-up cycles, a settle check in every bench,
+       DC and drift terms in the PSRR fit.
+     - every stage bench prints settle_mv and fails when unsettled; startup
+       bench from zero. STATUS_R7
+   * - R8
+     - A free-running flash in the agreement run moves one residue by 500 mV
+       where model and transistors decide differently.
+     - serious
+     - Forced codes over each segment's redundancy range.
+     - agreement bench, not built yet (open).
+   * - R9
+     - At ss_hot with 55 degrees the settling envelope misses 0.5 mV in the
+       window.
+     - serious
+     - OTA at about 300 MHz, 60 degrees at every corner, settling budgeted
+       at ss_hot.
+     - settling bench at ss_hot, ota bench at every corner. STATUS_R9
+   * - R10
+     - The stage benches as planned floor at about 390 CPU-minutes.
+     - serious
+     - Cost of one cycle measured first, one run a corner, faults on short
+       benches, 300 CPU-minute budget.
+     - CPU time of each bench in the README. STATUS_R10
+   * - R11
+     - 40 cycles after a 10-cycle ramp cannot show a part that settles at
+       cycle 32.
+     - minor
+     - 40 cycles after the end of the ramp.
+     - startup bench. STATUS_R11
+   * - R12
+     - The back end sampled on the edge that opens Cf and resets the
+       comparators.
+     - minor
+     - PHI2E falls before PHI2 and is the back end's sampling instant.
+     - settling and sine benches read the residue held at the fall of the
+       PHI2E port. STATUS_R12
+
+2. Second review of the plan
+============================
+
+A second reading of the plan raised the cases in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - The back end's latency is not specified, so with a wait of 4 cycles a
+       stale code from the previous forced code enters each average, and a
+       weight reads 124 instead of 128 LSB.
+     - serious
+     - The back-end port carries a maximum latency of 12 cycles, and the
+       engine waits 16 cycles after each code change, which gives
+       32 + 6 x 2 x (16 + 64) = 992 cycles, inside 1,024.
+     - calibration bench with a back-end model at that maximum latency. The
+       engine is not built yet, so the rule stands in its entry on the
+       pending list (open).
+   * - S2
+     - RESP and RESN are valid at the fall of PHI2E, which no port brought
+       out, so a back end that derives its edge from CLK samples an output
+       that is already being reset.
+     - serious
+     - PHI2E is an output port of the stage, driven by a kit buffer from the
+       clock generator and included in its power.
+     - every stage bench samples the residue through the back-end switches
+       driven from the PHI2E port. Fixed.

@@ -1,0 +1,221 @@
+# ==============================================================================
+# test_bench.py  post-processing of the stage benches on made-up records
+# ==============================================================================
+import numpy as np
+import pytest
+
+from bidfront import bench, measure
+
+VDD = 1.2
+STEP = 0.1e-9
+
+
+def stage_record(residues, codes, inputs):
+    """A made-up transient: one CLK cycle per residue, read by the back end."""
+    cycles = len(residues)
+    time = np.arange(0, (cycles + 1) * 100e-9 + 30e-9, STEP)
+    phase = (time - 10e-9) % 100e-9
+    clock = np.where((time >= 10e-9) & (phase < 50e-9), VDD, 0.0)
+    phi2e = np.where((phase >= 52.5e-9) | (phase < 0.5e-9) & (time >= 10e-9), VDD, 0.0)
+    index = np.clip(np.floor((time - 60.5e-9) / 100e-9).astype(int), -1, cycles - 1)
+    held = np.where(index >= 0, np.asarray(residues)[np.maximum(index, 0)], 0.0)
+    vectors = {"time": time, "v(clk)": clock, "v(phi2e)": phi2e,
+               "v(holdp)": 0.6 + held / 2, "v(holdn)": 0.6 - held / 2}
+    code_now = np.where(index >= 0, np.asarray(codes)[np.maximum(index, 0)], 0)
+    for k in range(6):
+        vectors[f"v(t{k})"] = np.where(code_now > k, VDD, 0.0)
+    cycle_now = np.clip(np.floor((time - 10e-9) / 100e-9).astype(int), 0, cycles - 1)
+    vectors["v(vin)"] = np.asarray(inputs)[cycle_now]
+    return vectors
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    lines = ["Title: made-up record", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def forced_cycles(weights):
+    cumulative = np.concatenate([[0.0], np.cumsum(weights)])
+    schedule = [(1, 0)] * bench.WARM + measure.forced_schedule()
+    inputs = [measure.THRESHOLDS[j - 1] for j, _ in schedule]
+    codes = [code for _, code in schedule]
+    residues = [4 * vin - (cumulative[code] - cumulative[3]) for vin, code in zip(inputs, codes)]
+    return residues, codes, inputs
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+
+def ramp_case(tmp_path, monkeypatch, bend=0.0):
+    weights = np.full(6, 0.5)
+    residues, codes, inputs = forced_cycles(weights)
+    ramp = np.linspace(-0.475, 0.475, 100)
+    ramp_codes = np.clip(np.floor(ramp / 0.125 + 3.5), 0, 6).astype(int)
+    ramp_residues = 4 * ramp - (ramp_codes - 3) * 0.5
+    ramp_residues[50] += bend
+    write_raw(tmp_path / "bench.raw", stage_record(residues + list(ramp_residues),
+                                                    codes + list(ramp_codes), inputs + list(ramp)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_ramp_ideal_stage_within_half_lsb(tmp_path, monkeypatch, capsys):
+    ramp_case(tmp_path, monkeypatch)
+    assert bench.main(["ramp"]) == 0
+    result = figures(capsys)
+    assert result["max_error_lsb"] < 0.6
+    assert result["settle_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ramp_catches_a_bent_code(tmp_path, monkeypatch, capsys):
+    ramp_case(tmp_path, monkeypatch, bend=4 * 3 * measure.LSB_10)
+    assert bench.main(["ramp"]) == 0
+    assert figures(capsys)["max_error_lsb"] > 2.0
+
+
+def test_ramp_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["ramp"]) == 1
+
+
+def test_forced_code_not_taken_fails(tmp_path, monkeypatch, capsys):
+    residues, codes, inputs = forced_cycles(np.full(6, 0.5))
+    codes[bench.WARM + 5] = 4
+    write_raw(tmp_path / "bench.raw", stage_record(residues + [0.0] * 100, codes + [3] * 100,
+                                                    inputs + [0.0] * 100))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["ramp"]) == 1
+    assert "forced code not taken" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Settling and PSRR
+# ------------------------------------------------------------------------------
+
+def test_settling_reports_the_worse_pair_in_either_order(tmp_path, monkeypatch, capsys):
+    residues = [0.49] * 7 + [-0.49] * 3
+    residues[5] = 0.4897
+    residues[8] = -0.4899
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [3] * 10, [0.1] * 10))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["settling", "--pairs", "5:6,8:9", "--check", "3:4"]) == 0
+    assert figures(capsys)["error_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert bench.main(["settling", "--pairs", "8:9,5:6", "--check", "3:4"]) == 0
+    assert figures(capsys)["error_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_settling_fails_when_unsettled(tmp_path, monkeypatch):
+    residues = [0.49] * 10
+    residues[4] = 0.4895
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [3] * 10, [0.1] * 10))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["settling", "--pairs", "5:6", "--check", "4:5"]) == 1
+
+
+def test_psrr_known_ripple(tmp_path, monkeypatch, capsys):
+    n = np.arange(20)
+    ripple = 4 * 50e-6 * np.sin(2 * np.pi * n / 10 + 0.5)
+    residues = [-0.1] * 8 + list(-0.1 + ripple)
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * 28, [0.1] * 28))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["psrr"]) == 0
+    assert figures(capsys)["psrr_db"] == pytest.approx(46.0, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Comparator trips
+# ------------------------------------------------------------------------------
+
+def write_trips(path, rows):
+    text = "comparator,threshold_mv,trip_mv\n" + "".join(f"{k},{t},{v}\n" for k, t, v in rows)
+    path.write_text(text)
+
+
+def test_comparator_worst_offset_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    thresholds = [-312.5, -187.5, -62.5, 62.5, 187.5, 312.5]
+    offsets = [1.0, -9.0, 2.0, 3.0, 7.0, -4.0]
+    write_trips(tmp_path / "trips.csv", [(k + 1, t, t + o) for k, (t, o) in enumerate(zip(thresholds, offsets))])
+    assert bench.main(["comparator"]) == 0
+    assert figures(capsys)["offset_mv"] == pytest.approx(9.0)
+    write_trips(tmp_path / "trips.csv", [(k + 1, t, t + o) for k, (t, o) in
+                                         enumerate(zip(thresholds, offsets[::-1]))])
+    assert bench.main(["comparator"]) == 0
+    assert figures(capsys)["offset_mv"] == pytest.approx(9.0)
+
+
+def test_comparator_missing_short_and_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["comparator"]) == 1
+    write_trips(tmp_path / "trips.csv", [(1, -312.5, -310.0)])
+    assert bench.main(["comparator"]) == 1
+    write_trips(tmp_path / "trips.csv", [(k, 0.0, "nan") for k in range(1, 7)])
+    assert bench.main(["comparator"]) == 1
+    write_trips(tmp_path / "trips.csv", [(k, 0.0, "high") for k in range(1, 7)])
+    assert bench.main(["comparator"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Sine: SNDR and aperture from held charges
+# ------------------------------------------------------------------------------
+
+def sine_case(tmp_path, monkeypatch, flash_error, top_motion=0.0):
+    """Ideal stage on a coherent tone; the flash holds vin + flash_error(vin)."""
+    residues, codes, inputs = forced_cycles(np.full(6, 0.5))
+    n = np.arange(100)
+    tone = 0.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 49 * n / 100 + 0.4)
+    tone_codes = np.clip(np.floor(tone / 0.125 + 3.5), 0, 6).astype(int)
+    residues += list(4 * tone - (tone_codes - 3) * 0.5)
+    vectors = stage_record(residues, codes + list(tone_codes), inputs + list(tone))
+    time = vectors["time"]
+    cycles = len(residues)
+    phase = (time - 10e-9) % 100e-9
+    vectors["v(xdut.phi1)"] = np.where((time >= 10e-9) & (phase > 1.3e-9) & (phase < 50.8e-9), VDD, 0.0)
+    held = vectors["v(vin)"]
+    # top plates move by top_motion after sampling; the bottom plates carry it back
+    for k in range(1, 5):
+        vectors[f"v(xdut.bp{k})"] = 0.6 + held / 2 + (1 + bench.CTOP_MDAC / bench.CSM) * top_motion / 2
+        vectors[f"v(xdut.bn{k})"] = 0.6 - held / 2 - (1 + bench.CTOP_MDAC / bench.CSM) * top_motion / 2
+    vectors["v(xdut.tmp)"] = 0.7 + np.full_like(time, top_motion / 2)
+    vectors["v(xdut.tmn)"] = 0.7 - np.full_like(time, top_motion / 2)
+    flash = held + flash_error(held)
+    vectors["v(xdut.finp)"] = 0.6 + flash / 2
+    vectors["v(xdut.finn)"] = 0.6 - flash / 2
+    for k in range(1, 7):
+        vectors[f"v(xdut.tp{k})"] = np.full_like(time, 0.7)
+        vectors[f"v(xdut.tn{k})"] = np.full_like(time, 0.7)
+    assert cycles == bench.WARM + bench.FORCED + 100
+    write_raw(tmp_path / "bench.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_sine_ideal_stage_and_known_aperture(tmp_path, monkeypatch, capsys):
+    sine_case(tmp_path, monkeypatch, lambda vin: np.where(vin > 0.35, 4e-3, 0.0))
+    assert bench.main(["sine"]) == 0
+    result = figures(capsys)
+    assert result["sndr_db"] == pytest.approx(61.0, abs=1.5)
+    assert result["aperture_mv"] == pytest.approx(4.0, rel=0.05)
+
+
+def test_sine_aperture_sign_does_not_hide_it(tmp_path, monkeypatch, capsys):
+    sine_case(tmp_path, monkeypatch, lambda vin: np.where(vin < -0.35, -6e-3, 0.0))
+    assert bench.main(["sine"]) == 0
+    assert figures(capsys)["aperture_mv"] == pytest.approx(6.0, rel=0.05)
+
+
+def test_sine_top_plate_motion_is_charge_neutral(tmp_path, monkeypatch, capsys):
+    sine_case(tmp_path, monkeypatch, lambda vin: 0.0 * vin, top_motion=5e-3)
+    assert bench.main(["sine"]) == 0
+    assert figures(capsys)["aperture_mv"] < 0.05

@@ -6,19 +6,25 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE    := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: sim check test signoff tables clean
+.PHONY: deps sim check test signoff tables clean
+
+# ------------------------------------------------------------------------------
+# Python packages of the benches, the tests and the plot
+# ------------------------------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 # ------------------------------------------------------------------------------
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
 # ------------------------------------------------------------------------------
-sim:
+sim: deps
 	$(SIGNOFF) sim signoff/bidfront.toml sine --corner tt
 	$(PYTHON) -m bidfront.plot $(SINE)/bench.raw build/plots/sine_tt.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test signoff
+check: deps test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 * psrr  input-referred rejection of 20 mVpp 1 MHz ripple on VDD
 * ==============================================================================
-* psrr.sp  held input, ripple over two periods after eight warm-up cycles
+* psrr.sp  held input, ripple over two periods after twelve warm-up cycles
 * ==============================================================================
 .include benches/fixture.spice
 .include benches/initial_state.spice
@@ -10,9 +10,9 @@
 .param period=100n
 
 * ------------------------------------------------------------------------------
-* Supply with ripple from 800 ns, references, clock
+* Supply with ripple from 1200 ns, references, clock
 * ------------------------------------------------------------------------------
-vdd     vdd    0      sin({vdd} 10m 1meg 800n 0 0)
+vdd     vdd    0      sin({vdd} 10m 1meg 1200n 0 0)
 xsrc    refp refn cm ibias vdd 0  bench_sources
 vclk    clks   0      pulse(0 {vdd} 10n 100p 100p 49.9n {period})
 rclk    clks   clk    50
@@ -41,7 +41,7 @@ xbe     resp resn phi2e holdp holdn cm reset vdd 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 2825n uic
+tran 1n 3225n uic
 write bench.raw
 .endc
 .end

@@ -8,14 +8,14 @@
 .option num_threads=1
 
 * ------------------------------------------------------------------------------
-* Ramp from cycle 32 to the end of cycle 131
+* Ramp from cycle 36 to the end of cycle 135
 * ------------------------------------------------------------------------------
-vramp   ramp   held   pwl(0 0 3200n 0 3200.1n -0.475 13200n 0.475)
+vramp   ramp   held   pwl(0 0 3600n 0 3600.1n -0.475 13600n 0.475)
 rramp   ramp   vin    1m
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 13225n uic
+tran 1n 13625n uic
 write bench.raw
 .endc
 .end

@@ -13,7 +13,7 @@ from bidfront import measure
 from bidfront.measure import LSB_10, THRESHOLDS, MeasureError
 from bidfront.rawfile import RawError, read
 
-WARM          = 8           # warm-up cycles ahead of the forced codes
+WARM          = 12          # warm-up cycles ahead of the forced codes
 FORCED        = 24          # forced-code cycles, two a code
 HOLD_READ     = 5e-9        # back-end hold read after the PHI2E fall, s
 SAMPLE_LEAD   = 0.12e-9     # both networks read this long before PHI1 falls, s
@@ -183,18 +183,37 @@ def ramp(arguments):
 
 
 def settling(arguments):
-    record = load([])
+    record = load(["v(xdut.phi2)"])
     pairs = [tuple(int(i) for i in pair.split(":")) for pair in arguments.pairs.split(",")]
-    record.need(max(max(pair) for pair in pairs) + 1)
+    checks = [tuple(int(i) for i in pair.split(":")) for pair in arguments.check.split(",")]
+    record.need(max(max(pair) for pair in pairs + checks) + 1)
+    step = 0.0
+    for first, second in checks:
+        step = max(step, measure.settle_check(record.residues[[first, second]], SETTLE_LIMIT)[1])
+    emit("settle_mv", step * 1e3)
+    if step > SETTLE_LIMIT:
+        raise BenchError(f"repeated normal cycles differ by {step * 1e3:.3f} mV: not settled")
     worst = 0.0
     for normal, stretched in pairs:
         worst = max(worst, abs(record.residues[normal] - record.residues[stretched]))
-    check = arguments.check.split(":")
-    ok, step = measure.settle_check(record.residues[[int(check[0]), int(check[1])]], SETTLE_LIMIT)
-    emit("settle_mv", step * 1e3)
-    if not ok:
-        raise BenchError(f"repeated normal cycles differ by {step * 1e3:.3f} mV: not settled")
     emit("error_mv", worst * 1e3)
+    emit("phi2e_lead_ns", phi2e_lead(record.vectors) * 1e9)
+
+
+def phi2e_lead(vectors):
+    """Least time by which the PHI2E port falls ahead of the internal PHI2."""
+    time = vectors["time"]
+    level = 0.5 * float(np.max(vectors["v(clk)"]))
+    port = measure.crossings(time, vectors["v(phi2e)"], level, "fall")
+    inner = measure.crossings(time, vectors["v(xdut.phi2)"], level, "fall")
+    leads = []
+    for fall in port:
+        later = inner[inner >= fall]
+        if later.size:
+            leads.append(later[0] - fall)
+    if not leads:
+        raise BenchError("no PHI2 fall follows a PHI2E fall")
+    return min(leads)
 
 
 def psrr(arguments):
@@ -270,9 +289,9 @@ def main(argv=None):
     sub.add_argument("--cycles", type=int, default=100)
     sub = benches.add_parser("settling")
     sub.add_argument("--pairs", required=True, help="normal:stretched cycle pairs")
-    sub.add_argument("--check", required=True, help="two repeated normal cycles")
+    sub.add_argument("--check", required=True, help="pairs of repeated normal cycles")
     sub = benches.add_parser("psrr")
-    sub.add_argument("--warm", type=int, default=8)
+    sub.add_argument("--warm", type=int, default=12)
     sub.add_argument("--cycles", type=int, default=20)
     sub.add_argument("--periods", type=int, default=2)
     sub.add_argument("--ripple", type=float, default=10e-3)

@@ -69,8 +69,99 @@ The failures met at the stage level are given in the following table.
    * - An .ic on a port name inside the top cell (xdut.resp) is ignored with a
        warning, and signoff voids the run on that warning.
      - The .ic names the bench net (resp).
+   * - The first decoder named an internal net force beside the port FORCE.
+       ngspice ignores case, so the latch output drove the port against the
+       bench and FORCE sat at 0.36 V.
+     - The decoder was rewritten, and its internal names differ from every
+       port name by more than case.
+   * - The forced cycles of the sine bench sat 174 mV off their thresholds,
+       because a sine source gives VA sin(phase) before its delay, and the
+       residues clipped.
+     - The tone starts at phase 0.
+   * - The residue still moved by 0.5 to 0.8 mV between the two cycles of the
+       first forced codes, four cycles after the designed initial state.
+     - Eight warm-up cycles in the sine, ramp and psrr benches, and the
+       initial state holds the tt operating point of every OTA, CMFB and bias
+       node.
+   * - A ramp run stopped with a time step too small on the CLK node, which a
+       50 ohm source drove into a few femtofarads.
+     - The bench clock line carries 100 fF of line and pad capacitance.
+   * - With the default reltol of 1e-3 the PSRR record showed a 141 uV
+       component at twice the ripple frequency, which reltol 1e-4 removed; the
+       Newton tolerance on 0.6 V nodes is 0.6 mV.
+     - The psrr and settling benches run at reltol 3e-4 (1.5 times the CPU),
+       the long sine and ramp benches at the default, where 0.1 to 0.3 mV of
+       residue noise is a tenth of an input LSB.
    * - One stage cycle cost 44 s of CPU with gear integration, reltol 1e-4 and
        a 0.2 ns maximum step, which puts the benches far over the CPU budget.
      - Trapezoidal integration with the default reltol and a 1 ns maximum step
        gave about 12 s a cycle, and the residues of repeated forced cycles
        still agree within 0.03 mV at tt.
+
+The failures of the sampler are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - At turn-on the boost capacitor shared charge with the gate before the
+       bottom-plate device conducted, which drove the floating bottom plate to
+       -0.35 V and put 1.67 V on the start device at ff_cold.
+     - A clamp device from the bottom plate to the input, gated by the clock,
+       1.5 um wide in the top-plate bootstraps.
+   * - The flash path's charge-equivalent delay was 26 to 31% above the MDAC
+       path's with a 0.4 um top-plate unit, because Cth and the comparator
+       load add Rtop times their capacitance.
+     - The unit went from 0.4 to 1.2 um, keeping the ratio of 15.
+
+The failures of the comparator are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - A NAND set-reset latch on the latch nodes gave tens of millivolts of
+       hysteresis, because its load changed with its state.
+     - Identical inverters on both latch nodes, then a NOR set-reset latch.
+   * - Decisions took 0.85 ns at ss_cold, because the NMOS and PMOS
+       thresholds add up to about VDD at L = 0.13 um.
+     - L = 0.2 um on the latch NMOS (60 mV lower threshold) and a smaller
+       latch PMOS.
+   * - The trips sat 12% beyond the thresholds, because the mid-rail Cin
+       plate switches were too slow.
+     - Four times wider, 3% left.
+   * - The remaining 3% and up to 19 mV of top-plate kick came from the pair
+       drains coupling onto the floating top plates.
+     - Neutralising dummy devices, each drain also driving the opposite gate,
+       which brought the trips within 1 mV at tt.
+   * - Wider Cth hold switches loaded PHI1 and PHI1B and slowed ss_cold.
+     - Reverted.
+   * - At ss_cold PHIC rose 0.45 ns after PHI1 fell, so the plates were 2 to
+       6 mV off when the latch fired.
+     - PHIC comes from a later tap and rises 1.0 ns after PHI1 falls at tt
+       (1.3 ns at ss_cold), and PHI2 waits on a longer last tap.
+
+The failures of the clock generator are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - The first clock generator and decoder from kit standard cells held
+       384 devices, almost half of the stage, and every device costs CPU in
+       each Newton step of the long benches.
+     - Both were rewritten at transistor level, 52 and 170 devices.
+   * - Wide long-channel delay stages loaded the taps and moved them by up
+       to 2.3 ns.
+     - Narrow slow stages (0.15 um NMOS), each followed by a restoring
+       inverter, with their lengths fitted at tt in a bounded loop of eight
+       rounds.
+   * - MIDB dipped 130 mV at tt when PHI2 rose with both inputs high, from
+       charge sharing in its three-device pull-down.
+     - The PHI2 device moved to the foot of the stack.

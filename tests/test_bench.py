@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_bench.py  post-processing of the stage benches on made-up records
 # ==============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -104,31 +106,42 @@ def test_forced_code_not_taken_fails(tmp_path, monkeypatch, capsys):
 # Settling and PSRR
 # ------------------------------------------------------------------------------
 
+def with_phi2(vectors, lag):
+    """Internal PHI2 falling lag after the PHI2E port."""
+    index = int(round(lag / STEP))
+    vectors["v(xdut.phi2)"] = np.concatenate([np.full(index, vectors["v(phi2e)"][0]),
+                                              vectors["v(phi2e)"][:-index]])
+    return vectors
+
+
 def test_settling_reports_the_worse_pair_in_either_order(tmp_path, monkeypatch, capsys):
     residues = [0.49] * 7 + [-0.49] * 3
     residues[5] = 0.4897
     residues[8] = -0.4899
-    write_raw(tmp_path / "bench.raw", stage_record(residues, [3] * 10, [0.1] * 10))
+    write_raw(tmp_path / "bench.raw", with_phi2(stage_record(residues, [3] * 10, [0.1] * 10), 0.5e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["settling", "--pairs", "5:6,8:9", "--check", "3:4"]) == 0
+    assert bench.main(["settling", "--pairs", "5:6,8:9", "--check", "3:4,7:9"]) == 0
     assert figures(capsys)["error_mv"] == pytest.approx(0.3, abs=1e-3)
-    assert bench.main(["settling", "--pairs", "8:9,5:6", "--check", "3:4"]) == 0
-    assert figures(capsys)["error_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert bench.main(["settling", "--pairs", "8:9,5:6", "--check", "7:9,3:4"]) == 0
+    result = figures(capsys)
+    assert result["error_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert result["phi2e_lead_ns"] == pytest.approx(0.5, abs=0.02)
 
 
 def test_settling_fails_when_unsettled(tmp_path, monkeypatch):
     residues = [0.49] * 10
     residues[4] = 0.4895
-    write_raw(tmp_path / "bench.raw", stage_record(residues, [3] * 10, [0.1] * 10))
+    write_raw(tmp_path / "bench.raw", with_phi2(stage_record(residues, [3] * 10, [0.1] * 10), 0.5e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["settling", "--pairs", "5:6", "--check", "4:5"]) == 1
+    assert bench.main(["settling", "--pairs", "5:6", "--check", "6:7,4:5"]) == 1
 
 
 def test_psrr_known_ripple(tmp_path, monkeypatch, capsys):
     n = np.arange(20)
     ripple = 4 * 50e-6 * np.sin(2 * np.pi * n / 10 + 0.5)
-    residues = [-0.1] * 8 + list(-0.1 + ripple)
-    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * 28, [0.1] * 28))
+    residues = [-0.1] * 12 + list(-0.1 + ripple)
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * 32, [0.1] * 32))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["psrr"]) == 0
     assert figures(capsys)["psrr_db"] == pytest.approx(46.0, abs=0.1)
@@ -219,3 +232,21 @@ def test_sine_top_plate_motion_is_charge_neutral(tmp_path, monkeypatch, capsys):
     sine_case(tmp_path, monkeypatch, lambda vin: 0.0 * vin, top_motion=5e-3)
     assert bench.main(["sine"]) == 0
     assert figures(capsys)["aperture_mv"] < 0.05
+
+
+def test_comparator_case_file(tmp_path, monkeypatch, capsys):
+    case = Path(__file__).parent / "cases" / "trips_unequal.csv"
+    (tmp_path / "trips.csv").write_text(case.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["comparator"]) == 0
+    result = figures(capsys)
+    assert result["offset_mv"] == pytest.approx(13.5)
+    assert result["offset1_mv"] == pytest.approx(-1.0)
+
+
+def test_phi2e_lead_sign_and_missing_edge():
+    vectors = with_phi2(stage_record([0.0] * 4, [3] * 4, [0.0] * 4), 0.3e-9)
+    assert bench.phi2e_lead(vectors) == pytest.approx(0.3e-9, abs=2e-11)
+    vectors["v(xdut.phi2)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(bench.BenchError):
+        bench.phi2e_lead(vectors)

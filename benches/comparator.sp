@@ -2,6 +2,7 @@
 * ==============================================================================
 * comparator.sp  trip point of every flash comparator by successive approximation
 * ==============================================================================
+.include benches/fixture.spice
 .option num_threads=1
 
 * ------------------------------------------------------------------------------
@@ -19,8 +20,8 @@ vhalf   half    0       {vdd / 2}
 * Clock
 * ------------------------------------------------------------------------------
 * CLK starts high, so that the operating point finds every latch in reset
-vclk    clksrc  0       pulse({vdd} 0 50n 100p 100p 49.9n 100n)
-rclk    clksrc  clk     50
+vclk01  clk01   0       pulse(1 0 50n 100p 100p 49.9n 100n)
+xclk    clk     clk01   vdd 0 bench_clock
 xclock  clk phi1 phi1b phi1e phic phi2 phi2b phi2e vdd 0 clockgen
 
 * ------------------------------------------------------------------------------

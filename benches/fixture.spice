@@ -51,3 +51,18 @@ cin     slow   VSS    20f
 xi1     mid    slow   VDD VSS  sg13g2_inv_1
 xi2     OUT    mid    VDD VSS  sg13g2_inv_1
 .ends bench_logic
+
+* ==============================================================================
+* Bench clock buffer, input 0 or 1
+* ==============================================================================
+* A kit driver shapes the clock edges and feeds the CLK port through 50 ohm;
+* the bare pulse source on the port stalled the time step at ff_cold.
+.subckt bench_clock OUT IN VDD VSS
+bin     level  VSS    v = v(IN)*v(VDD)
+rin     level  slow   1k
+cin     slow   VSS    50f
+xi1     mid    slow   VDD VSS  sg13g2_inv_2
+xi2     drive  mid    VDD VSS  sg13g2_inv_8
+rout    drive  OUT    50
+cout    OUT    VSS    100f   $ clock line and pad
+.ends bench_clock

@@ -12,11 +12,13 @@
 * ------------------------------------------------------------------------------
 * Supply with ripple from 1200 ns, references, clock
 * ------------------------------------------------------------------------------
+* The bench's clock buffer and back end run from a clean supply, so that the
+* figure holds only the stage's own rejection.
 vdd     vdd    0      sin({vdd} 10m 1meg 1200n 0 0)
+vddc    vddc   0      {vdd}
 xsrc    refp refn cm ibias vdd 0  bench_sources
-vclk    clks   0      pulse(0 {vdd} 10n 100p 100p 49.9n {period})
-rclk    clks   clk    50
-cclk    clk    0      100f   $ clock line and pad
+vclk01  clk01  0      pulse(0 1 10n 100p 100p 49.9n {period})
+xclk    clk    clk01  vddc 0  bench_clock
 vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 
 * ------------------------------------------------------------------------------
@@ -37,7 +39,7 @@ vfc0    fc0    0      0
 * ------------------------------------------------------------------------------
 xdut    vdd 0 inp inn refp refn cm ibias clk force fc2 fc1 fc0 resp resn
 +       t0 t1 t2 t3 t4 t5 phi2e  bidfront
-xbe     resp resn phi2e holdp holdn cm reset vdd 0  backend
+xbe     resp resn phi2e holdp holdn cm reset vddc 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)

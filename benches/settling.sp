@@ -35,9 +35,7 @@ vclk01  clk01  0      pwl(0n 0 10n 0 10.1n 1 59.9n 1 60n 0 110n 0 110.1n 1 159.9
 +                         1910n 0 1960n 0 1960.1n 1 2009.9n 1 2010n 0 2060n 0
 +                         2060.1n 1 2109.9n 1 2110n 0 2160n 0 2160.1n 1 2209.9n 1
 +                         2210n 0 2510n 0 2510.1n 1)
-bclk    clks   0      v = v(clk01)*{vdd}
-rclk    clks   clk    50
-cclk    clk    0      100f   $ clock line and pad
+xclk    clk    clk01  vdd 0  bench_clock
 vrst01  rst01  0      pwl(0n 0 30n 0 30.1n 1 55n 1 55.1n 0 130n 0 130.1n 1 155n 1 155.1n 0 230n 0
 +                         230.1n 1 255n 1 255.1n 0 330n 0 330.1n 1 355n 1 355.1n 0
 +                         430n 0 430.1n 1 455n 1 455.1n 0 530n 0 530.1n 1 555n 1

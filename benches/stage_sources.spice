@@ -10,9 +10,8 @@
 * ------------------------------------------------------------------------------
 * Clock and back-end reset
 * ------------------------------------------------------------------------------
-vclk    clks   0      pulse(0 {vdd} 10n 100p 100p 49.9n {period})
-rclk    clks   clk    50
-cclk    clk    0      100f   $ clock line and pad
+vclk01  clk01  0      pulse(0 1 10n 100p 100p 49.9n {period})
+xclk    clk    clk01  vdd 0  bench_clock
 vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 
 * ------------------------------------------------------------------------------

@@ -24,9 +24,7 @@ cdrefn  refn   0      200p
 cdcm    cm     0      200p
 bibias  vdd    ibias  i = 10u*v(ramp01)
 vclk01  clk01  0      pulse(0 1 10n 100p 100p 49.9n {period})
-bclk    clks   0      v = v(clk01)*v(vdd)
-rclk    clks   clk    50
-cclk    clk    0      100f   $ clock line and pad
+xclk    clk    clk01  vdd 0  bench_clock
 vrst01  rst01  0      pulse(0 1 30n 100p 100p 25n {period})
 breset  reset  0      v = v(rst01)*v(vdd)
 

@@ -82,6 +82,14 @@ xm34  HN    PHI1  REFA  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ matched to 
 * ------------------------------------------------------------------------------
 cwlp  lp    VSS  1f     $ estimated wire load
 cwln  ln    VSS  1f     $ estimated wire load
+cwdp  dp    VSS  1f     $ estimated wire load
+cwdn  dn    VSS  1f     $ estimated wire load
+cwtl  tail  VSS  1f     $ estimated wire load
+cwsp  sp    VSS  0.5f   $ estimated wire load
+cwsn  sn    VSS  0.5f   $ estimated wire load
+cwob  outb  VSS  0.5f   $ estimated wire load
+cwpo  pout  VSS  0.3f   $ estimated wire load
+cwpb  poutb VSS  0.3f   $ estimated wire load
 cwout OUT   VSS  1f     $ estimated wire load
 
 .ends comparator

@@ -83,20 +83,24 @@ The failures met at the stage level are given in the following table.
      - Eight warm-up cycles in the sine, ramp and psrr benches, and the
        initial state holds the tt operating point of every OTA, CMFB and bias
        node.
-   * - A ramp run stopped with a time step too small on the CLK node, which a
-       50 ohm source drove into a few femtofarads.
-     - The bench clock line carries 100 fF of line and pad capacitance.
-   * - With the default reltol of 1e-3 the PSRR record showed a 141 uV
-       component at twice the ripple frequency, which reltol 1e-4 removed; the
-       Newton tolerance on 0.6 V nodes is 0.6 mV.
-     - The psrr and settling benches run at reltol 3e-4 (1.5 times the CPU),
-       the long sine and ramp benches at the default, where 0.1 to 0.3 mV of
-       residue noise is a tenth of an input LSB.
+   * - Ramp and sine runs stopped with a time step too small on the CLK node
+       under trapezoidal integration, at tt and again at ff_cold and ss_hot
+       after 100 fF of line and pad capacitance was added to that node.
+     - Gear integration in every simulation, which cost 15% more CPU than
+       trapezoidal at the same tolerance on a 25-cycle run.
+   * - With trapezoidal integration and the default reltol of 1e-3 the PSRR
+       record showed 141 uV at twice the ripple frequency and 38 uV at the
+       ripple, against 5 and 13 uV at reltol 1e-4; the Newton tolerance on
+       0.6 V nodes is 0.6 mV.
+     - Gear integration brought the numerical residue noise to about 30 uV at
+       the default reltol, which the long sine and ramp benches keep (a
+       hundredth of a residue LSB); the psrr and settling benches, which
+       resolve tens of microvolts, run at reltol 3e-4.
    * - One stage cycle cost 44 s of CPU with gear integration, reltol 1e-4 and
        a 0.2 ns maximum step, which puts the benches far over the CPU budget.
-     - Trapezoidal integration with the default reltol and a 1 ns maximum step
-       gave about 12 s a cycle, and the residues of repeated forced cycles
-       still agree within 0.03 mV at tt.
+     - A 1 ns maximum step and the default reltol gave about 13 s a cycle
+       with 790 devices, and the leaner clock generator and decoder took the
+       stage to 626 devices.
 
 The failures of the sampler are given in the following table.
 

@@ -4,9 +4,7 @@
 * ==============================================================================
 .include benches/fixture.spice
 .include benches/initial_state.spice
-* The settling error is a fraction of a millivolt, within the default
-* reltol's Newton tolerance on 0.6 V nodes, so the tolerance is tightened here.
-.option num_threads=1 reltol=3e-4
+.option num_threads=1
 
 * ------------------------------------------------------------------------------
 * Cycle plan

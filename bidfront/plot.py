@@ -43,7 +43,7 @@ def main(argv=None):
     left.set_title(f"decoded output, SNDR {sndr:.1f} dB")
     left.grid(alpha=0.3)
     right.plot(record.inputs[span] * 1e3, record.residues[span] * 1e3, ".", color="tab:red")
-    right.set_xlabel("held input (mV, differential)")
+    right.set_xlabel("input at the CLK fall (mV, differential)")
     right.set_ylabel("residue (mV, differential)")
     right.set_title("residue transfer, sine samples")
     right.grid(alpha=0.3)

@@ -83,19 +83,23 @@ The failures met at the stage level are given in the following table.
      - Eight warm-up cycles in the sine, ramp and psrr benches, and the
        initial state holds the tt operating point of every OTA, CMFB and bias
        node.
-   * - Ramp and sine runs stopped with a time step too small on the CLK node
-       under trapezoidal integration, at tt and again at ff_cold and ss_hot
-       after 100 fF of line and pad capacitance was added to that node.
-     - Gear integration in every simulation, which cost 15% more CPU than
-       trapezoidal at the same tolerance on a 25-cycle run.
+   * - Ramp and sine runs stopped with a time step too small at a CLK fall,
+       first under trapezoidal integration and a bare pulse source on the
+       port, then under gear integration with a kit clock driver. A
+       comparator run that fails at 452 ns reproduced it: the step
+       collapses when the StrongARM latches decide, 1.9 ns after the CLK fall
+       at tt, whatever node ngspice names. itl4 = 100 and gmin = 1e-10 did
+       not help.
+     - Gear integration at reltol 3e-4 in every simulation, which ran the
+       failing case through at 1.5 times the CPU of the default tolerance.
+       The bench clock also comes from a kit driver through 50 ohm into
+       100 fF of line and pad, and a 1 Tohm shunt sits on every node.
    * - With trapezoidal integration and the default reltol of 1e-3 the PSRR
        record showed 141 uV at twice the ripple frequency and 38 uV at the
-       ripple, against 5 and 13 uV at reltol 1e-4; the Newton tolerance on
-       0.6 V nodes is 0.6 mV.
-     - Gear integration brought the numerical residue noise to about 30 uV at
-       the default reltol, which the long sine and ramp benches keep (a
-       hundredth of a residue LSB); the psrr and settling benches, which
-       resolve tens of microvolts, run at reltol 3e-4.
+       ripple, against 5 and 13 uV at reltol 1e-4, because the Newton
+       tolerance on 0.6 V nodes is 0.6 mV.
+     - At the same reltol of 3e-4 the component at twice the ripple frequency
+       fell to 8 uV in a trapezoidal run of the same record.
    * - One stage cycle cost 44 s of CPU with gear integration, reltol 1e-4 and
        a 0.2 ns maximum step, which puts the benches far over the CPU budget.
      - A 1 ns maximum step and the default reltol gave about 13 s a cycle

@@ -28,7 +28,7 @@ says that it is still open.
      - Offset referred the right way, latch sigma at most 6 mV, worst of six
        taken as 3.3 sigma.
      - comparator bench through the real sampler, Cin, Cth and bottom-plate
-       switches. STATUS_R1
+       switches. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.
    * - R2
      - With the Cin and Cth bottom plates moving on the latch edge, a 10 ps
        lead in a 60 ps integration moves the outer threshold by 62.5 mV.
@@ -36,7 +36,7 @@ says that it is still open.
      - The plates move on the fall of PHI1, and the latch fires on PHIC
        about 0.4 ns later.
      - comparator bench and the top-plate settling before PHIC at ss_cold and
-       ff_cold. STATUS_R2
+       ff_cold. PHIC now rises 1.0 ns after PHI1 falls at tt and 1.3 ns at ss_cold, from a later clock tap, after the plates were found 2 to 6 mV off at ss_cold with the earlier 0.45 ns gap. The comparator bench runs at tt only, so the settling before PHIC at ss_cold and ff_cold was measured in a stand-in run outside CI (open for the new gap).
    * - R3
      - The PHI1E top-plate switches and their tree sat outside the drawn
        sampler, so the extracted network would miss half of each time
@@ -50,9 +50,9 @@ says that it is still open.
      - At ss_cold an NMOS top-plate switch at VCMI with its gate at VDD has
        0.38 V of drive, a 6 ns time constant, unratioed against the flash.
      - serious
-     - Top-plate switches STATUS_R4_FIX, with (RS + Rtop) C the matched
+     - Top-plate switches with a boosted gate at VCMI + VDD from their own bootstrap, with (RS + Rtop) C the matched
        quantity.
-     - sine bench aperture_mv at ss_cold. STATUS_R4
+     - sine bench aperture_mv at ss_cold. Run at every corner in the sine bench; its figures are in the README.
    * - R5
      - Averaging 64 back-end codes with 0.16 LSB of noise biases each stored
        weight by up to 0.4 LSB.
@@ -69,14 +69,14 @@ says that it is still open.
      - Edges from both CLK edges, decoder latch transparent only in PHI1.
      - sine and ramp benches fail when the two cycles of a forced code differ
        by more than 0.1 mV, and when T does not show the forced code.
-       STATUS_R6
+       Both checks run in every sine and ramp run.
    * - R7
      - Benches that record from cycle 1 read a start-up tail as a failure.
      - serious
      - Designed initial state, warm-up cycles, a settle check in every bench,
        DC and drift terms in the PSRR fit.
      - every stage bench prints settle_mv and fails when unsettled; startup
-       bench from zero. STATUS_R7
+       bench from zero. In place; the warm-up is twelve cycles after a slow tail of about 0.5 mV a cycle was found at four.
    * - R8
      - A free-running flash in the agreement run moves one residue by 500 mV
        where model and transistors decide differently.
@@ -89,26 +89,26 @@ says that it is still open.
      - serious
      - OTA at about 300 MHz, 60 degrees at every corner, settling budgeted
        at ss_hot.
-     - settling bench at ss_hot, ota bench at every corner. STATUS_R9
+     - settling bench at ss_hot, ota bench at every corner. Settling error at most 0.06 mV over the four corners, OTA phase margin 81 to 83 degrees.
    * - R10
      - The stage benches as planned floor at about 390 CPU-minutes.
      - serious
      - Cost of one cycle measured first, one run a corner, faults on short
        benches, 300 CPU-minute budget.
-     - CPU time of each bench in the README. STATUS_R10
+     - CPU time of each bench in the README. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.0
    * - R11
      - 40 cycles after a 10-cycle ramp cannot show a part that settles at
        cycle 32.
      - minor
      - 40 cycles after the end of the ramp.
-     - startup bench. STATUS_R11
+     - startup bench. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.1
    * - R12
      - The back end sampled on the edge that opens Cf and resets the
        comparators.
      - minor
      - PHI2E falls before PHI2 and is the back end's sampling instant.
      - settling and sine benches read the residue held at the fall of the
-       PHI2E port. STATUS_R12
+       PHI2E port. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.2
 
 2. Second review of the plan
 ============================

@@ -173,3 +173,17 @@ The failures of the clock generator are given in the following table.
    * - MIDB dipped 130 mV at tt when PHI2 rose with both inputs high, from
        charge sharing in its three-device pull-down.
      - The PHI2 device moved to the foot of the stack.
+
+2. Open failures
+================
+
+One failure of the first cut is open, with its cause found and its fix not
+yet made. At ss_cold the sine, ramp and psrr benches fail their own settle
+checks. The designed initial state holds the tt operating point, and at
+ss_cold the CMFB control (VCMFB) falls from 0.43 V to -0.06 V in the first
+cycles, where the controlled sinks are off, and climbs back over about ten
+cycles. The residue steps by 2.5 mV at cycle 9 and then drifts by about
+0.1 mV a cycle. The startup bench, which ramps the supply from zero, settles
+in 4 cycles at the same corner. The fix to make is an initial state that
+follows the corner (VCMFB and the CMFB refresh plates at the corner's VBCM)
+or a CMFB that cannot leave its active range at start-up.

@@ -59,7 +59,7 @@ make sim      # the stage converting the -1 dBFS 4.9 MHz sine at tt, figures and
 make check    # pytest and signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, runs `make check` and prints signoff/pending.
+`.ci/run` installs make where it is missing, checks that ngspice and signoff are there, runs `make check` (whose deps target installs numpy, pytest and matplotlib) and prints signoff/pending.
 
 ## 4. Sign-off
 

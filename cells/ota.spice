@@ -59,8 +59,21 @@ xc2   zn    OUTN  cap_cmim  w=22.3u  l=22.3u                        $ matched to
 * The OTA runs open loop during PHI1, with its inputs held at VCMI and its
 * outputs shorted elsewhere. Shorting the first-stage outputs keeps the offset
 * and the last residue off the Miller capacitors at the start of amplify.
-xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=4u     l=0.13u         $ 10 kohm with xm17 at ss_cold, 5 ns on s1
-xm17  s1p   PHI1B s1n   VDD  sg13_lv_pmos  w=8u     l=0.13u         $ transmission gate, s1 sits near mid-rail
+* The Miller capacitors lose the last residue through this short and the
+* output short in series, so the two set the memory from cycle to cycle. At
+* 4u/8u each they left 4e-4 of a 0.5 V residue step in the next cycle at
+* ss_cold (a 6 ns loop in 49 ns of track).
+xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=12u    l=0.13u  ng=6   $ 3.3 kohm with xm17 at ss_cold
+xm17  s1p   PHI1B s1n   VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=12  $ transmission gate, s1 sits near mid-rail
+
+* The load gates are also tied to the first-stage outputs in PHI1, which makes
+* the loads plain diodes for a moment. The sense node otherwise keeps a wrong
+* charge for about 190 ns (476 kohm halves and 800 fF), long enough for a
+* low output common mode to pull the summing nodes down through Cf and starve
+* the pair in the next amplify phase, a state the stage left only after ten
+* cycles.
+xm18  mid   PHI1  s1p   VSS  sg13_lv_nmos  w=2u     l=0.13u         $ 0.8 pF of sense node in 3 ns at ss_cold
+xm19  mid   PHI1B s1p   VDD  sg13_lv_pmos  w=4u     l=0.13u         $ transmission gate, 2x nmos
 
 * ------------------------------------------------------------------------------
 * Parasitics

@@ -3,6 +3,7 @@
 * ==============================================================================
 * ota.sp  OTA in the amplify-phase feedback network
 * ==============================================================================
+.include benches/fixture.spice
 .option num_threads=1
 
 * ------------------------------------------------------------------------------
@@ -28,36 +29,47 @@ rphi2b  phi2b   0     1k
 * ------------------------------------------------------------------------------
 * Cells
 * ------------------------------------------------------------------------------
+* The OTA takes the positive top plate on its inverting input, as in the stage,
+* because the positive Cf closes on OUTP through the flip-around switch.
 xbias   ib  vcmi  vbn  vbc  vbpc  vbcm  vddb  0  bias
-xota    gp  gn  outp  outn  ctlg  vbn  vbc  vbpc  phi1  phi1b  vdda  0  ota
+xota    gn  gp  outp  outn  ctlg  vbn  vbc  vbpc  phi1  phi1b  vdda  0  ota
 xcmfb   outp  outn  ctln  cm  vbcm  phi1  phi1b  phi2  phi2b  vdda  0  cmfb
 
 * ------------------------------------------------------------------------------
-* Flip-around network, code D = 0
+* Amplify-phase network, code D = 0
 * ------------------------------------------------------------------------------
-* Cf of each side returns from the opposite output, since OUTP follows INP.
-* The amplify-phase switches are left out, so their resistance is not in the
-* loop.
-xcfp    np  outn  cap_cmim  w=9.9u  l=9.9u
-xcs1p   np  refp  cap_cmim  w=9.9u  l=9.9u
-xcs2p   np  cm    cap_cmim  w=9.9u  l=9.9u
-xcs3p   np  refn  cap_cmim  w=9.9u  l=9.9u
-xcfn    nn  outp  cap_cmim  w=9.9u  l=9.9u
-xcs1n   nn  refn  cap_cmim  w=9.9u  l=9.9u
-xcs2n   nn  cm    cap_cmim  w=9.9u  l=9.9u
-xcs3n   nn  refp  cap_cmim  w=9.9u  l=9.9u
-cpfp    outn  0   7.5f                                $ estimated plate parasitic of Cf
-cpfn    outp  0   7.5f                                $ estimated plate parasitic of Cf
-cwnp    np    0   15f                                 $ estimated wire load and top-plate switch drain
-cwnn    nn    0   15f                                 $ estimated wire load and top-plate switch drain
+* The MDAC capacitors reach the references and the outputs through the stage's
+* own switches, so their on-resistance at the corner is inside both loops.
+* Code 0 takes the first positive capacitor up, the second to VCM and the
+* third down, as T0 to T2 high give it.
+xcup1   np  bp1  cap_cmim  w=9.95u  l=9.95u
+xcup2   np  bp2  cap_cmim  w=9.95u  l=9.95u
+xcup3   np  bp3  cap_cmim  w=9.95u  l=9.95u
+xcup4   np  bp4  cap_cmim  w=9.95u  l=9.95u
+xcun1   nn  bn1  cap_cmim  w=9.95u  l=9.95u
+xcun2   nn  bn2  cap_cmim  w=9.95u  l=9.95u
+xcun3   nn  bn3  cap_cmim  w=9.95u  l=9.95u
+xcun4   nn  bn4  cap_cmim  w=9.95u  l=9.95u
+cwnp    np  0   15f                                   $ estimated wire load and top-plate switch drain
+cwnn    nn  0   15f                                   $ estimated wire load and top-plate switch drain
+
+xswitch bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 outp outn refp refn cm
++       on off off on off on
++       off on on off off on
++       off on off on on off
++       phi1 phi1b phi2 phi2b vdds 0  mdac_switches
+
+* Decoder lines at amplify levels, each through 1 kohm as from a driver
+ron     on      vdds  1k
+roff    off     0     1k
 
 * ------------------------------------------------------------------------------
 * Back-end load
 * ------------------------------------------------------------------------------
-clp     outp  0   0.35p
-cln     outn  0   0.35p
-cwop    outp  0   20f                                 $ estimated wire load
-cwon    outn  0   20f                                 $ estimated wire load
+* The back end's own sampling switches stay closed in amplify, its reset open.
+rphi2e  phi2e   vdds  1k
+rreset  reset   0     1k
+xbe     outp outn phi2e holdp holdn cm reset vdds 0  backend
 
 * ------------------------------------------------------------------------------
 * Loop probes
@@ -80,8 +92,8 @@ iinjc   0     ctlg  dc 0  ac 0
 * difference, and the control goes to VBCM plus the output common-mode error,
 * as the refreshed CMFB capacitors leave it. The inductors are open circuits
 * at every frequency of interest.
-edcp    dcp   0   vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
-edcn    dcn   0   vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+edcp    dcp   0   vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+edcn    dcn   0   vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
 edcc    dcc   0   vol='v(vbcm) + 0.5*(v(outp) + v(outn)) - v(cm)'
 ldcp    dcp   gp    1g
 ldcn    dcn   gn    1g

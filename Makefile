@@ -18,6 +18,7 @@ deps:
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
 # ------------------------------------------------------------------------------
 sim: deps
+	@echo "sim: one sine run at tt, about 15 minutes of one core"
 	$(SIGNOFF) sim signoff/bidfront.toml sine --corner tt
 	$(PYTHON) -m bidfront.plot $(SINE)/bench.raw build/plots/sine_tt.png
 

@@ -1,6 +1,6 @@
 * psrr  input-referred rejection of 20 mVpp 1 MHz ripple on VDD
 * ==============================================================================
-* psrr.sp  held input, ripple over two periods after twelve warm-up cycles
+* psrr.sp  held input, ripple over two periods after four warm-up cycles
 * ==============================================================================
 .include benches/fixture.spice
 .include benches/initial_state.spice
@@ -8,11 +8,11 @@
 .param period=100n
 
 * ------------------------------------------------------------------------------
-* Supply with ripple from 1200 ns, references, clock
+* Supply with ripple from 400 ns, references, clock
 * ------------------------------------------------------------------------------
 * The bench's clock buffer and back end run from a clean supply, so that the
 * figure holds only the stage's own rejection.
-vdd     vdd    0      sin({vdd} 10m 1meg 1200n 0 0)
+vdd     vdd    0      sin({vdd} 10m 1meg 400n 0 0)
 vddc    vddc   0      {vdd}
 xsrc    refp refn cm ibias vdd 0  bench_sources
 vclk01  clk01  0      pulse(0 1 10n 100p 100p 49.9n {period})
@@ -41,7 +41,7 @@ xbe     resp resn phi2e holdp holdn cm reset vddc 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 3225n uic
+tran 1n 2425n uic
 write bench.raw
 .endc
 .end

@@ -8,14 +8,14 @@
 .option num_threads=1
 
 * ------------------------------------------------------------------------------
-* Ramp from cycle 36 to the end of cycle 135
+* Ramp from cycle 28 to the end of cycle 127
 * ------------------------------------------------------------------------------
-vramp   ramp   held   pwl(0 0 3600n 0 3600.1n -0.475 13600n 0.475)
+vramp   ramp   held   pwl(0 0 2800n 0 2800.1n -0.475 12800n 0.475)
 rramp   ramp   vin    1m
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 13625n uic
+tran 1n 12825n uic
 write bench.raw
 .endc
 .end

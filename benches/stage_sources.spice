@@ -1,11 +1,11 @@
 * ==============================================================================
 * stage_sources.spice  forced-code schedule shared by the sine and ramp benches
 * ==============================================================================
-* Cycle n starts with the CLK rise at 10 + 100 n ns. Cycles 0 to 11 warm up at
-* the first forced condition, cycles 12 to 35 hold threshold j = 1 to 6 and
+* Cycle n starts with the CLK rise at 10 + 100 n ns. Cycles 0 to 3 warm up at
+* the first forced condition, cycles 4 to 27 hold threshold j = 1 to 6 and
 * force codes j - 1 and j for two cycles each. The override changes 0.3 ns
 * after each CLK rise, the held input at the start of each cycle.
-.param period=100n first=3600n
+.param period=100n first=2800n
 
 * ------------------------------------------------------------------------------
 * Clock and back-end reset
@@ -15,14 +15,14 @@ xclk    clk    clk01  vdd 0  bench_clock
 vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 
 * ------------------------------------------------------------------------------
-* Override: FORCE through cycle 35, codes 0 0 1 1 2 2 3 3 4 4 5 5 6 6 by pairs
+* Override: FORCE through cycle 27, codes 0 0 1 1 2 2 3 3 4 4 5 5 6 6 by pairs
 * ------------------------------------------------------------------------------
-vforce  forces 0      pwl(0 1 3610.3n 1 3610.4n 0)
-vfc0    fc0s   0      pwl(0 0 1410.3n 0 1410.4n 1 1810.3n 1 1810.4n 0 2210.3n 0 2210.4n 1
-+                         2610.3n 1 2610.4n 0 3010.3n 0 3010.4n 1 3410.3n 1 3410.4n 0)
-vfc1    fc1s   0      pwl(0 0 1810.3n 0 1810.4n 1 2610.3n 1 2610.4n 0 3410.3n 0 3410.4n 1
-+                         3610.3n 1 3610.4n 0)
-vfc2    fc2s   0      pwl(0 0 2610.3n 0 2610.4n 1 3610.3n 1 3610.4n 0)
+vforce  forces 0      pwl(0 1 2810.3n 1 2810.4n 0)
+vfc0    fc0s   0      pwl(0 0 610.3n 0 610.4n 1 1010.3n 1 1010.4n 0 1410.3n 0 1410.4n 1
++                         1810.3n 1 1810.4n 0 2210.3n 0 2210.4n 1 2610.3n 1 2610.4n 0)
+vfc1    fc1s   0      pwl(0 0 1010.3n 0 1010.4n 1 1810.3n 1 1810.4n 0 2610.3n 0 2610.4n 1
++                         2810.3n 1 2810.4n 0)
+vfc2    fc2s   0      pwl(0 0 1810.3n 0 1810.4n 1 2810.3n 1 2810.4n 0)
 xdforce force  forces vdd 0  bench_logic
 xdc2    fc2    fc2s   vdd 0  bench_logic
 xdc1    fc1    fc1s   vdd 0  bench_logic
@@ -31,9 +31,9 @@ xdc0    fc0    fc0s   vdd 0  bench_logic
 * ------------------------------------------------------------------------------
 * Held thresholds, -312.5 to +312.5 mV, four cycles each
 * ------------------------------------------------------------------------------
-vheld   held   0      pwl(0 -0.3125 1600n -0.3125 1600.1n -0.1875 2000n -0.1875 2000.1n -0.0625
-+                         2400n -0.0625 2400.1n 0.0625 2800n 0.0625 2800.1n 0.1875
-+                         3200n 0.1875 3200.1n 0.3125 3600n 0.3125 3600.1n 0)
+vheld   held   0      pwl(0 -0.3125 800n -0.3125 800.1n -0.1875 1200n -0.1875 1200.1n -0.0625
++                         1600n -0.0625 1600.1n 0.0625 2000n 0.0625 2000.1n 0.1875
++                         2400n 0.1875 2400.1n 0.3125 2800n 0.3125 2800.1n 0)
 
 * ------------------------------------------------------------------------------
 * Column signal through the 200 ohm driver

@@ -13,7 +13,7 @@ from bidfront import measure
 from bidfront.measure import LSB_10, THRESHOLDS, MeasureError
 from bidfront.rawfile import RawError, read
 
-WARM          = 12          # warm-up cycles ahead of the forced codes
+WARM          = 4           # warm-up cycles ahead of the forced codes
 FORCED        = 24          # forced-code cycles, two a code
 HOLD_READ     = 5e-9        # back-end hold read after the PHI2E fall, s
 SAMPLE_LEAD   = 0.12e-9     # both networks read this long before PHI1 falls, s
@@ -227,6 +227,26 @@ def psrr(arguments):
     emit("psrr_db", measure.psrr_db(values, arguments.periods, arguments.ripple, 4.0))
 
 
+def recovered(residues, common, residue_tolerance, common_tolerance):
+    """Cycles until residue and common mode stay at their final values.
+
+    The final values are the means of the last three cycles, which must agree
+    with each other as the settle check asks.
+    """
+    final_residue = residues[-3:].mean()
+    final_common = common[-3:].mean()
+    ok, step = measure.settle_check(residues[-3:], SETTLE_LIMIT)
+    emit("settle_mv", step * 1e3)
+    if not ok:
+        raise BenchError("residue still moves at the end of the record: never settled")
+    first_residue = measure.first_settled(residues, final_residue, residue_tolerance)
+    first_common = measure.first_settled(common, final_common, common_tolerance)
+    if first_residue is None or first_common is None:
+        raise BenchError("residue or common mode never settled")
+    emit("common_mode_v", final_common)
+    return max(first_residue, first_common) + 1
+
+
 def startup(arguments):
     vectors = read(run_file("bench.raw"), ["time", "v(clk)", "v(phi2e)", "v(holdp)", "v(holdn)",
                                  "v(resp)", "v(resn)"])
@@ -240,18 +260,21 @@ def startup(arguments):
                 - measure.sample(time, vectors["v(holdn)"], falls + HOLD_READ))
     common = 0.5 * (measure.sample(time, vectors["v(resp)"], falls)
                     + measure.sample(time, vectors["v(resn)"], falls))
-    final_residue = residues[-3:].mean()
-    final_common = common[-3:].mean()
-    ok, step = measure.settle_check(residues[-3:], SETTLE_LIMIT)
-    emit("settle_mv", step * 1e3)
-    if not ok:
-        raise BenchError("residue still moves at the end of the record: never settled")
-    first_residue = measure.first_settled(residues, final_residue, arguments.residue_tolerance)
-    first_common = measure.first_settled(common, final_common, arguments.common_tolerance)
-    if first_residue is None or first_common is None:
-        raise BenchError("residue or common mode never settled")
-    emit("common_mode_v", final_common)
-    emit("cycles", max(first_residue, first_common) + 1)
+    emit("cycles", recovered(residues, common, arguments.residue_tolerance, arguments.common_tolerance))
+
+
+def recovery(arguments):
+    record = load(["v(resp)", "v(resn)"])
+    after = arguments.event + arguments.length
+    record.need(after + 4)
+    vectors, time = record.vectors, record.vectors["time"]
+    common = 0.5 * (measure.sample(time, vectors["v(resp)"], record.sample_times)
+                    + measure.sample(time, vectors["v(resn)"], record.sample_times))
+    cycles = recovered(record.residues[after:], common[after:],
+                       arguments.residue_tolerance, arguments.common_tolerance)
+    before = record.residues[arguments.event - 1]
+    emit("memory_mv", (record.residues[-1] - before) * 1e3)
+    emit("cycles", cycles)
 
 
 def comparator(arguments):
@@ -291,12 +314,17 @@ def main(argv=None):
     sub.add_argument("--pairs", required=True, help="normal:stretched cycle pairs")
     sub.add_argument("--check", required=True, help="pairs of repeated normal cycles")
     sub = benches.add_parser("psrr")
-    sub.add_argument("--warm", type=int, default=12)
+    sub.add_argument("--warm", type=int, default=WARM)
     sub.add_argument("--cycles", type=int, default=20)
     sub.add_argument("--periods", type=int, default=2)
     sub.add_argument("--ripple", type=float, default=10e-3)
     sub = benches.add_parser("startup")
     sub.add_argument("--ramp-end", type=float, default=1e-6)
+    sub.add_argument("--residue-tolerance", type=float, default=0.5e-3)
+    sub.add_argument("--common-tolerance", type=float, default=10e-3)
+    sub = benches.add_parser("recovery")
+    sub.add_argument("--event", type=int, default=4, help="first over-range cycle")
+    sub.add_argument("--length", type=int, default=2, help="over-range cycles")
     sub.add_argument("--residue-tolerance", type=float, default=0.5e-3)
     sub.add_argument("--common-tolerance", type=float, default=10e-3)
     benches.add_parser("comparator")

@@ -140,11 +140,45 @@ def test_settling_fails_when_unsettled(tmp_path, monkeypatch):
 def test_psrr_known_ripple(tmp_path, monkeypatch, capsys):
     n = np.arange(20)
     ripple = 4 * 50e-6 * np.sin(2 * np.pi * n / 10 + 0.5)
-    residues = [-0.1] * 12 + list(-0.1 + ripple)
-    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * 32, [0.1] * 32))
+    residues = [-0.1] * bench.WARM + list(-0.1 + ripple)
+    cycles = len(residues)
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * cycles, [0.1] * cycles))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["psrr"]) == 0
     assert figures(capsys)["psrr_db"] == pytest.approx(46.0, abs=0.1)
+
+
+def recovery_case(tmp_path, monkeypatch, residues, common):
+    """Output common mode of each cycle held from its amplify phase to the next."""
+    vectors = stage_record(residues, [4] * len(residues), [0.1] * len(residues))
+    index = np.clip(np.floor((vectors["time"] - 60.5e-9) / 100e-9).astype(int), 0, len(residues) - 1)
+    vectors["v(resp)"] = np.asarray(common)[index]
+    vectors["v(resn)"] = vectors["v(resp)"]
+    write_raw(tmp_path / "bench.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_recovery_counts_residue_and_common_mode(tmp_path, monkeypatch, capsys):
+    residues = [-0.1] * 4 + [0.45, -0.45] + [-0.103, -0.1008, -0.1002] + [-0.1] * 7
+    common = [0.6] * 6 + [0.3, 0.45, 0.55, 0.585, 0.595] + [0.6] * 5
+    recovery_case(tmp_path, monkeypatch, residues, common)
+    assert bench.main(["recovery"]) == 0
+    result = figures(capsys)
+    assert result["cycles"] == 5
+    assert result["memory_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    common[6:11] = [0.6] * 5
+    recovery_case(tmp_path, monkeypatch, residues, common)
+    assert bench.main(["recovery"]) == 0
+    assert figures(capsys)["cycles"] == 3
+
+
+def test_recovery_fails_when_never_settled(tmp_path, monkeypatch):
+    residues = [-0.1] * 6 + list(-0.1 + 0.5e-3 * np.arange(10))
+    recovery_case(tmp_path, monkeypatch, residues, [0.6] * 16)
+    assert bench.main(["recovery"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "missing"))
+    assert bench.main(["recovery"]) == 1
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,81 @@
+* overstress  gate and channel voltages of the sampler devices
+* ==============================================================================
+* overstress.sp  sampler with full-scale input steps, ten cycles
+* ==============================================================================
+.include benches/fixture.spice
+.option num_threads=1
+
+* ------------------------------------------------------------------------------
+* Cycle plan
+* ------------------------------------------------------------------------------
+* Cycle n starts with the CLK rise at 10 + 100 n ns. The input steps 20 ns
+* after each CLK fall, in hold, while the bottom plates float at the last
+* sample. Cycles 0 to 5 alternate between +0.25 V and -0.25 V a side, so every
+* switch turns on with its bottom plate at the opposite extreme, as after an
+* amplify phase with the plates on VREFN and VREFP. Cycles 6 and 7 stay at
+* +0.25 V and cycles 8 and 9 at -0.25 V.
+* CLK starts low, so the operating point finds every bootstrap in hold with
+* its boost plate charged, a state the circuit reaches itself.
+
+* ------------------------------------------------------------------------------
+* Supply, bias current and clock
+* ------------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+ibias   vdd     ibias   10u
+vclk01  clk01   0       pulse(0 1 10n 100p 100p 49.9n 100n)
+xclk    clk     clk01   vdd 0  bench_clock
+xclock  clk phi1 phi1b phi1e phic phi2 phi2b phi2e vdd 0  clockgen
+
+* The rest of the stage hangs 252 um of gate on PHI1 and 156 um on PHI1B,
+* mostly comparator switches. Without it the phases switch faster and their
+* edges overshoot the rails more than in the stage.
+cphi1   phi1    0       250f   $ other cells on PHI1, about 1 fF/um of gate
+cphi1b  phi1b   0       150f   $ other cells on PHI1B, about 1 fF/um of gate
+
+* ------------------------------------------------------------------------------
+* Bias and sampler
+* ------------------------------------------------------------------------------
+xbias   ibias vcmi vbn vbc vbpc vbcm vdd 0  bias
+xsample inp inn bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 tmp tmn finp finn
++       tp1 tp2 tp3 tp4 tp5 tp6 tn1 tn2 tn3 tn4 tn5 tn6
++       hp1 hp2 hp3 hp4 hp5 hp6 hn1 hn2 hn3 hn4 hn5 hn6
++       vcmi phi1 phi1b phi1e vdd 0  sampler
+
+* ------------------------------------------------------------------------------
+* Column signal through the 200 ohm driver
+* ------------------------------------------------------------------------------
+vside   side    0       pwl(0n 0.25   80n 0.25   81n -0.25  180n -0.25  181n 0.25
++                           280n 0.25  281n -0.25  380n -0.25  381n 0.25   480n 0.25
++                           481n -0.25 580n -0.25  581n 0.25   780n 0.25   781n -0.25)
+binp    inps    0       v = {vcm} + v(side)
+binn    inns    0       v = {vcm} - v(side)
+rinp    inps    inp     200
+rinn    inns    inn     200
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+* Every net that a sampler device terminal sits on, ports and inner nets.
+.control
+save v(vdd) v(inp) v(inn) v(vcmi) v(phi1) v(phi1b) v(phi1e)
++    v(bp1) v(bp2) v(bp3) v(bp4) v(bn1) v(bn2) v(bn3) v(bn4) v(tmp) v(tmn) v(finp) v(finn)
++    v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6)
++    v(xsample.gate_smp) v(xsample.gate_smn) v(xsample.gate_sfp) v(xsample.gate_sfn)
++    v(xsample.gate_tp) v(xsample.gate_tn) v(xsample.phi1e_n)
++    v(xsample.xboost_smp.boost) v(xsample.xboost_smp.bottom)
++    v(xsample.xboost_smp.control) v(xsample.xboost_smp.discharge)
++    v(xsample.xboost_smn.boost) v(xsample.xboost_smn.bottom)
++    v(xsample.xboost_smn.control) v(xsample.xboost_smn.discharge)
++    v(xsample.xboost_sfp.boost) v(xsample.xboost_sfp.bottom)
++    v(xsample.xboost_sfp.control) v(xsample.xboost_sfp.discharge)
++    v(xsample.xboost_sfn.boost) v(xsample.xboost_sfn.bottom)
++    v(xsample.xboost_sfn.control) v(xsample.xboost_sfn.discharge)
++    v(xsample.xboost_tp.boost) v(xsample.xboost_tp.bottom)
++    v(xsample.xboost_tp.control) v(xsample.xboost_tp.discharge)
++    v(xsample.xboost_tn.boost) v(xsample.xboost_tn.bottom)
++    v(xsample.xboost_tn.control) v(xsample.xboost_tn.discharge)
+tran 0.1n 1010n
+write bench.raw
+.endc
+
+.end

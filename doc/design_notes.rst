@@ -5,8 +5,9 @@ bidfront design notes
 1. Design failures
 ==================
 
-Each failure met while the first cut was designed is listed with its cause and
-its fix. Figures are from schematic runs at the corner named.
+Each failure met while the first cut was designed, and while its corners and
+its cost were worked on, is listed with its cause and its fix. Figures are
+from schematic runs at the corner named.
 
 The failures of the OTA, CMFB and bias cells are given in the following table.
 
@@ -174,16 +175,82 @@ The failures of the clock generator are given in the following table.
        charge sharing in its three-device pull-down.
      - The PHI2 device moved to the foot of the stack.
 
+The failures met while the common-mode recovery was repaired and the check
+was made cheaper are given in the following table. The runs were single
+bench runs at the corner named, outside the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - From the designed initial state the output common mode fell to 0 V in
+       the first cycle at every corner, and the CMFB control to -0.26 V. The
+       first-stage sense node (mid) holds its charge for about 190 ns, so the
+       starved first stage stayed high, and in amplify the low outputs pulled
+       the summing nodes down through Cf and starved the pair again. The
+       stage left this state only after six to ten cycles.
+     - A transmission gate ties mid to the first-stage outputs in PHI1, so the
+       loads are diodes while the stage tracks, and the CMFB refresh
+       capacitors went from 50 to 300 fF, which removes three quarters of the
+       common-mode error a cycle. The residue settles within 0.1 mV by cycle 2
+       at tt and at ss_cold from the tt state, so four warm-up cycles replace
+       twelve.
+   * - Trapezoidal integration at the default reltol stopped with a time step
+       of 1e-21 s at latch decisions, in a sine run at tt (cycle 34) and in
+       short runs at ss_cold. Damping (xmu 0.4) and looser vntol or abstol
+       each passed one case and failed another.
+     - Gear integration. Every failure with KLU and the node shunt together
+       also went away with the Sparse solver, so KLU is not used.
+   * - Gear at the default reltol stopped the same way in the comparator deck
+       at 1.95 us, and read the comparator trips up to 10 mV off, with the
+       top plates 0.35 mV from settled when the latch fired.
+     - The comparator deck sets reltol 3e-4 itself; its trips then agree with
+       gear at reltol 1e-4 within 0.03 mV.
+   * - At the default reltol the settling error read 25 uV against 8 uV at
+       reltol 3e-4, and the PSRR record read about half the ripple.
+     - The settling and psrr decks set reltol 3e-4 themselves.
+
+The failures of the sampler overstress work are given in the following table.
+The worst device is xprotect of the SM bootstraps at switch turn-off, where
+its drain-source voltage reaches 1.39 to 1.50 V for 120 to 430 ps after
+PHI1 falls. Three rearrangements of the bootstrap were tried and none is in
+the cell, so these failures are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix tried
+   * - The discharge node floats to about VDD - VT in hold, so xprotect holds
+       IN + VT from drain to source for about 23 ns a cycle at ss_cold.
+     - A diode beside xprotect, then a cascode, then the discharge device,
+       with the diode twice as wide as the cascode. It held the turn-off path
+       within 44 mV of the limit.
+   * - The discharge device pulls its node to VSS faster than the gate falls,
+       which puts 1.43 to 1.50 V across xprotect at turn-off.
+     - The same diode and cascode path.
+   * - xclamp lifts the bottom plate to IN before the gate charges, so the
+       boost plate rises above GATE + VDD by up to 134 mV.
+     - The bottom plate held at VSS by a clamp until the gate is up. At 3 and
+       9 um the plate still dipped 38 to 59 mV below VSS.
+   * - The CLK edge couples through the control devices and lifts control up
+       to 77 mV above VDD at ss_cold.
+     - 10 fF from control to the bottom plate, 12 to 30 mV left.
+   * - The third arrangement reached 52.2 to 63.0 mV over the supply at the
+       four corners, but slowed the gate's turn-off from 143 to 255 ps at tt,
+       which moves the sampling instant.
+     - Not kept, because the aperture and comparator timing would have to be
+       shown again with it. The committed cell reads 208 to 411 mV.
+
 2. Open failures
 ================
 
-One failure of the first cut is open, with its cause found and its fix not
-yet made. At ss_cold the sine, ramp and psrr benches fail their own settle
-checks. The designed initial state holds the tt operating point, and at
-ss_cold the CMFB control (VCMFB) falls from 0.43 V to -0.06 V in the first
-cycles, where the controlled sinks are off, and climbs back over about ten
-cycles. The residue steps by 2.5 mV at cycle 9 and then drifts by about
-0.1 mV a cycle. The startup bench, which ramps the supply from zero, settles
-in 4 cycles at the same corner. The fix to make is an initial state that
-follows the corner (VCMFB and the CMFB refresh plates at the corner's VBCM)
-or a CMFB that cannot leave its active range at start-up.
+Two failures are open. No sampler bootstrap yet keeps every device within
+the supply plus 50 mV (previous table), so the sampler_overstress row stands
+on the pending list with its figures. The plan's noise budget for the OTA
+(90 uV rms, input-referred) is missed: the .noise estimate of the ota bench
+is 112.6 uV at tt now that the loop includes the amplify-phase switches and
+the back end's sampling switches, against 102.9 uV without them.

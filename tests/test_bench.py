@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bidfront import bench, measure
+from records import write_raw
 
 VDD = 1.2
 STEP = 0.1e-9
@@ -29,15 +30,6 @@ def stage_record(residues, codes, inputs):
     cycle_now = np.clip(np.floor((time - 10e-9) / 100e-9).astype(int), 0, cycles - 1)
     vectors["v(vin)"] = np.asarray(inputs)[cycle_now]
     return vectors
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    lines = ["Title: made-up record", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
-    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
 def forced_cycles(weights):

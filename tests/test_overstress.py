@@ -8,20 +8,12 @@ import numpy as np
 import pytest
 
 from bidfront import overstress
+from records import write_raw
 
 CASES = Path(__file__).parent / "cases"
 ROOT  = Path(__file__).parent.parent
 CELL  = CASES / "overstress_cell.spice"
 DECK  = CASES / "overstress_deck.sp"
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    lines = ["Title: made-up record", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
-    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
-    table = np.column_stack([vectors[name] for name in names]).astype("<f8")
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
 def case_record(supply=1.08):

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE    := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test signoff tables clean
+.PHONY: deps sim check test signoff crossings tables clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -18,7 +18,7 @@ deps:
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
 # ------------------------------------------------------------------------------
 sim: deps
-	@echo "sim: one sine run at tt, about 15 minutes of one core"
+	@echo "sim: one sine run at tt, about 30 minutes of one core"
 	$(SIGNOFF) sim signoff/bidfront.toml sine --corner tt
 	$(PYTHON) -m bidfront.plot $(SINE)/bench.raw build/plots/sine_tt.png
 
@@ -34,6 +34,24 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, each block's shortest bench
+# ------------------------------------------------------------------------------
+# Slow and cold is the locked ss_cold corner, fast and hot at low supply moves
+# ff_cold to 1.08 V and 85 C, and crossings/bidfront.toml adds ss transistors
+# with bcs passives and ff transistors with wcs passives. Two comparator seeds
+# a crossing.
+SHORT := ota overstress settling recovery comparator
+
+crossings:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim signoff/bidfront.toml $(SHORT) --corner ss_cold --samples 2 \
+	    --out build/crossings/slow_cold | tee build/crossings/slow_cold.txt
+	$(SIGNOFF) sim signoff/bidfront.toml $(SHORT) --corner ff_cold --at vdd=1.08 --at temp=85 \
+	    --samples 2 --out build/crossings/fast_hot_low | tee build/crossings/fast_hot_low.txt
+	$(SIGNOFF) sim crossings/bidfront.toml $(SHORT) --corner ss_bcs,ff_wcs --samples 2 \
+	    --out build/crossings/passives | tee build/crossings/passives.txt
 
 # ------------------------------------------------------------------------------
 # Sizing tables, slow sweeps kept out of the check

@@ -198,19 +198,33 @@ bench runs at the corner named, outside the check.
        at tt and at ss_cold from the tt state, so four warm-up cycles replace
        twelve.
    * - Trapezoidal integration at the default reltol stopped with a time step
-       of 1e-21 s at latch decisions, in a sine run at tt (cycle 34) and in
-       short runs at ss_cold. Damping (xmu 0.4) and looser vntol or abstol
-       each passed one case and failed another.
-     - Gear integration. Every failure with KLU and the node shunt together
-       also went away with the Sparse solver, so KLU is not used.
-   * - Gear at the default reltol stopped the same way in the comparator deck
-       at 1.95 us, and read the comparator trips up to 10 mV off, with the
-       top plates 0.35 mV from settled when the latch fired.
-     - The comparator deck sets reltol 3e-4 itself; its trips then agree with
-       gear at reltol 1e-4 within 0.03 mV.
-   * - At the default reltol the settling error read 25 uV against 8 uV at
-       reltol 3e-4, and the PSRR record read about half the ripple.
-     - The settling and psrr decks set reltol 3e-4 themselves.
+       of 1e-21 s when latches or clock stages switched, in a sine run at tt
+       (cycle 34) and in short runs at ss_cold. Gear integration at the same
+       reltol stopped the same way in a sine run at ss_hot (cycle 8), in the
+       comparator deck (cycle 19) and, with a 0.2 ns maximum step, at ff_cold
+       (cycle 83). Damping (xmu 0.4) and looser vntol or abstol each passed
+       one case and failed another. KLU with the node shunt stopped at
+       ss_cold where the Sparse solver did not.
+     - Trapezoidal integration at reltol 3e-4 ran the sine record at all four
+       corners (512 cycles) without a stop, at 11.3 s a cycle with eight runs
+       on eight cores, but stopped the same way in a clean-clone run of
+       the whole check, in a psrr run at tt (cycle 20), where a 0.2 ns step crossed a clock-stage
+       edge. Every simulation therefore runs gear integration at reltol 3e-4
+       with the Sparse solver, as the first cut did through its whole check,
+       at about 15 s a stage cycle with eight runs on eight cores.
+   * - At the default reltol the comparator trips moved by up to 10 mV, with
+       the top plates 0.35 mV from settled when the latch fired, the settling
+       error read 25 uV against 8 uV, and the PSRR at tt read 62.9 dB
+       against 57.0 dB at reltol 3e-4 and 58.4 dB at 1e-4.
+     - reltol 3e-4, at which the trips agree with gear at reltol 1e-4 within
+       0.03 mV.
+   * - With four warm-up cycles the sine run at ss_cold failed its settle
+       check. The first cycle after each 0.5 V residue step read up to
+       0.228 mV off the second, 4e-4 of the step, because the Miller
+       capacitors lose the last residue through the OTA's s1 short and the
+       output short in series, a 6 ns loop at ss_cold.
+     - Both shorts three times wider (12/24 um). The two cycles of a forced
+       code then agree within 63 uV at ss_cold and 21 uV at tt.
 
 The failures of the sampler overstress work are given in the following table.
 The worst device is xprotect of the SM bootstraps at switch turn-off, where
@@ -243,14 +257,17 @@ the cell, so these failures are open.
        four corners, but slowed the gate's turn-off from 143 to 255 ps at tt,
        which moves the sampling instant.
      - Not kept, because the aperture and comparator timing would have to be
-       shown again with it. The committed cell reads 208 to 411 mV.
+       shown again with it. The committed cell reads 182 to 411 mV.
 
 2. Open failures
 ================
 
-Two failures are open. No sampler bootstrap yet keeps every device within
-the supply plus 50 mV (previous table), so the sampler_overstress row stands
-on the pending list with its figures. The plan's noise budget for the OTA
+Three failures are open. No sampler bootstrap yet keeps every device within
+the supply plus 50 mV (Section 1), so the sampler_overstress row stands on
+the pending list with its figures. The plan's noise budget for the OTA
 (90 uV rms, input-referred) is missed: the .noise estimate of the ota bench
-is 112.6 uV at tt now that the loop includes the amplify-phase switches and
-the back end's sampling switches, against 102.9 uV without them.
+is 112 uV at tt now that the loop includes the amplify-phase switches and
+the back end's sampling switches, against 103 uV without them. The check
+costs about twice the plan's 300 CPU-minutes, because only gear integration
+at reltol 3e-4 has run the stage benches without a time-step stop, and a
+stage cycle costs about 15 s there with eight runs on eight cores.

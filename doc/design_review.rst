@@ -95,20 +95,24 @@ says that it is still open.
      - serious
      - Cost of one cycle measured first, one run a corner, faults on short
        benches, 300 CPU-minute budget.
-     - CPU time of each bench in the README. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.0
+     - CPU time of each bench in the README, taken from the check itself.
+       The check takes 462 CPU-minutes and 63 minutes on 8 cores, over
+       the plan's 300 CPU-minutes (open, on the pending list).
    * - R11
      - 40 cycles after a 10-cycle ramp cannot show a part that settles at
        cycle 32.
      - minor
      - 40 cycles after the end of the ramp.
-     - startup bench. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.1
+     - startup bench, 40 cycles after the end of the 1 us supply ramp, at
+       every corner. In place.
    * - R12
      - The back end sampled on the edge that opens Cf and resets the
        comparators.
      - minor
      - PHI2E falls before PHI2 and is the back end's sampling instant.
      - settling and sine benches read the residue held at the fall of the
-       PHI2E port. The bench ran 20 fixed seeds and the nominal sample at tt; its figure is in the README.2
+       PHI2E port, and the settling bench holds the port's fall at least
+       0.2 ns ahead of the internal PHI2 at every corner (phi2e_lead). In place.
 
 2. Second review of the plan
 ============================
@@ -144,3 +148,139 @@ A second reading of the plan raised the cases in the following table.
        clock generator and included in its power.
      - every stage bench samples the residue through the back-end switches
        driven from the PHI2E port. Fixed.
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole stage was read as a design review reads it, with
+the check run once on a clean clone. Its findings, the fix made and the run
+that shows it are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - At ss_cold, started from the tt state, the CMFB control fell to
+       -0.06 V, where its sinks are off, and the common mode returned over
+       about ten cycles, so the sine, ramp and psrr benches failed their
+       settle checks there.
+     - serious
+     - The OTA's load gates are tied to the first-stage outputs in PHI1, and
+       the CMFB refresh capacitors are three times the sense capacitors, so
+       three quarters of the common-mode error goes in a cycle.
+     - recovery bench at every corner, started from the tt state, with
+       +0.6 V and -0.6 V over-range cycles (project row cm_recovery, at most
+       8 cycles), and the sine, ramp and psrr benches at ss_cold.
+       Met: the recovery bench settles in 1 to 2 cycles at every corner, and
+       the sine, ramp and psrr benches pass their settle checks at ss_cold
+       (two cycles of a forced code within 62 uV).
+   * - F2
+     - The ota bench left the amplify-phase switches out of both loops.
+     - minor
+     - The ota bench closes both loops through the stage's own mdac_switches
+       at amplify levels and the back end's sampling switches with their
+       capacitors.
+     - ota bench at every corner. Fixed: 80.4 to 82.6 degrees differential and 108.1 to
+       112.4 degrees common-mode phase margin in the stage's own network.
+   * - F3
+     - The check took 586 CPU-minutes and 84 minutes on 8 cores.
+     - serious
+     - Four warm-up cycles in place of twelve, a shorter settling record,
+       gear integration at the default reltol in the long benches and reltol
+       3e-4 only in the psrr, settling and comparator decks. Held for 20
+       cycles, the residue moved by at most 2 uV from cycle to cycle at tt
+       and ss_cold.
+     - the README's CPU table from the check itself. Open: the check now takes 462 CPU-minutes and 63 minutes on
+       8 cores, down from 586 and 84, but over the plan's 300, because only
+       gear integration at reltol 3e-4 ran the stage benches without a
+       time-step stop (design notes, Section 1).
+   * - F4
+     - Two bootstrap devices saw 1.45 V at ff_cold.
+     - serious
+     - Not fixed yet. The overstress bench prints the worst |VGS|, |VGD| or
+       |VDS| of every sampler device less the supply, and three bootstrap
+       rearrangements were tried (design notes, Section 1).
+     - overstress bench at every corner, project row sampler_overstress.
+       Open: 182 mV (ff_cold) to 411 mV (ss_cold) over the supply against
+       50 mV, on the pending list.
+   * - F5
+     - The status cells of R10 to R12 carried a copied sentence.
+     - minor
+     - Rewritten with their true status.
+     - Section 1 of this document. Fixed.
+   * - F6
+     - The measurements import numpy alone.
+     - minor
+     - The README says why numpy serves: every fit is a linear least-squares
+       fit of a coherent record at a known frequency.
+     - the README, Section 5. Fixed.
+
+4. Review of the revised plan
+=============================
+
+The plan, revised after the first cut, was read once more. Its findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - The CPU lines of the plan did not add up.
+     - serious
+     - Each bench's cost measured in the check itself.
+     - the README's CPU table. The table gives each bench's CPU from the check (open, the total
+       is over the budget).
+   * - P2
+     - A fault on a model row reruns every model run.
+     - serious
+     - Model runs under one minute, faults line of 12 CPU-minutes.
+     - the model bench, not built yet (open).
+   * - P3
+     - On a machine with 2 cores, 300 CPU-minutes take 150 minutes, past
+       CI's limit.
+     - serious
+     - A cheaper check.
+     - the README's CPU total. Open: 462 CPU-minutes would take about 230 minutes on 2 cores.
+   * - P4
+     - A sampler row limiting every pair of terminals to 1.32 V fails by
+       construction.
+     - serious
+     - The row limits |VGS|, |VGD| and |VDS| to the corner's supply plus
+       50 mV, and the body junctions are judged apart.
+     - overstress bench. The row is in place and not met (open).
+   * - P5
+     - The comparator and decoder have 1.2 ns from PHIC to PHI2.
+     - minor
+     - Window stated from PHIC.
+     - comparator and stage benches at ss_cold. The forced-code checks of the
+       sine and ramp benches show the decoded code at every corner. The ramp at ss_cold, where a late decision would move a
+       decoded sample by a step, reads 0.53 LSB. In place.
+   * - P6
+     - Four dither levels leave the calibration residual near 57 uV rms.
+     - minor
+     - Sixteen levels a sixteenth of an LSB apart.
+     - the calibration bench, not built yet (open).
+   * - P7
+     - The latch offset multiplier is about 1.8, not 1.4.
+     - minor
+     - Latch sigma at most 4.5 mV.
+     - comparator bench. 31.6 mV over 20 seeds at tt, inside the locked 50 mV and
+       over the plan's 28 mV, which stands on the pending list (open).
+   * - P8
+     - The DAC mapping read a T6 that does not exist.
+     - minor
+     - T(2k-2) + T(2k-1) - 1 with T0 to T5.
+     - forced-code checks of the sine and ramp benches, which fail when T
+       does not show the forced code. In place.

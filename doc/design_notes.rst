@@ -259,6 +259,45 @@ the cell, so these failures are open.
      - Not kept, because the aperture and comparator timing would have to be
        shown again with it. The committed cell reads 182 to 411 mV.
 
+The crossing runs of `make crossings`, made once outside the check after its
+clean-clone run, are given in the following table. Each crossing ran the
+nominal sample and two mismatch seeds of every bench; figures are from the
+schematic, and the comparator offset is the largest of the six in a seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - ss, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+     - ss with bcs, ff with wcs passives
+   * - ota gain, phase margin
+     - 66.7 to 68.0 dB, 82.6 to 84.0 deg
+     - 63.5 to 63.8 dB, 79.1 to 79.4 deg
+     - 62.6 to 63.0 dB and 71.4 to 71.8 dB, 79.3 to 84.3 deg
+   * - settling error
+     - 0.021 to 0.023 mV
+     - 0.022 to 0.030 mV
+     - 0.003 to 0.026 mV
+   * - recovery
+     - 1 to 2 cycles
+     - 1 cycle
+     - 1 cycle (nominal)
+   * - comparator offset
+     - 25.0 and 11.0 mV
+     - 21.0 and 7.0 mV
+     - 21.0 and 7.0 mV, 19.0 and 11.0 mV
+   * - overstress
+     - 411 to 433 mV, missed
+     - 292 to 305 mV, missed
+     - 359 mV and 228 to 237 mV, missed; three seeds stopped in the
+       operating point (failed runs)
+
+Every bench but overstress meets its row at every crossing. The overstress
+misses are the open failure of Section 1, and its operating-point failures
+with the bcs and wcs passives are listed with it on the pending list.
+
 2. Open failures
 ================
 

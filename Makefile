@@ -40,18 +40,20 @@ signoff:
 # ------------------------------------------------------------------------------
 # Slow and cold is the locked ss_cold corner, fast and hot at low supply moves
 # ff_cold to 1.08 V and 85 C, and crossings/bidfront.toml adds ss transistors
-# with bcs passives and ff transistors with wcs passives. Two comparator seeds
-# a crossing.
+# with bcs passives and ff transistors with wcs passives. Every bench runs its
+# nominal sample and two mismatch seeds. All crossings run even when one
+# misses, and the target fails at the end if any did.
 SHORT := ota overstress settling recovery comparator
 
 crossings:
-	mkdir -p build/crossings
+	@mkdir -p build/crossings; status=0; \
 	$(SIGNOFF) sim signoff/bidfront.toml $(SHORT) --corner ss_cold --samples 2 \
-	    --out build/crossings/slow_cold | tee build/crossings/slow_cold.txt
+	    --out build/crossings/slow_cold > build/crossings/slow_cold.txt 2>&1 || status=1; \
 	$(SIGNOFF) sim signoff/bidfront.toml $(SHORT) --corner ff_cold --at vdd=1.08 --at temp=85 \
-	    --samples 2 --out build/crossings/fast_hot_low | tee build/crossings/fast_hot_low.txt
+	    --samples 2 --out build/crossings/fast_hot_low > build/crossings/fast_hot_low.txt 2>&1 || status=1; \
 	$(SIGNOFF) sim crossings/bidfront.toml $(SHORT) --corner ss_bcs,ff_wcs --samples 2 \
-	    --out build/crossings/passives | tee build/crossings/passives.txt
+	    --out build/crossings/passives > build/crossings/passives.txt 2>&1 || status=1; \
+	cat build/crossings/*.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Sizing tables, slow sweeps kept out of the check

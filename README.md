@@ -64,7 +64,7 @@ make check    # pytest and signoff run on each configuration in signoff/
 
 `make sim` takes about 30 minutes of one core. `.ci/run` installs make where it is missing, checks that ngspice and signoff are there, runs `make check` (whose deps target installs numpy, pytest and matplotlib) and prints signoff/pending.
 
-`make crossings` runs the shortest bench of each block (ota, overstress, settling, recovery and two comparator seeds) at the crossings of the specification's ranges, outside the check: slow and cold, fast and hot at 1.08 V, and each process against the opposite passives (crossings/bidfront.toml).
+`make crossings` runs the shortest bench of each block (ota, overstress, settling, recovery and comparator, each with its nominal sample and two mismatch seeds) at the crossings of the specification's ranges, outside the check: slow and cold, fast and hot at 1.08 V, and each process against the opposite passives (crossings/bidfront.toml).
 
 ## 4. Sign-off
 

@@ -226,6 +226,43 @@ bench runs at the corner named, outside the check.
      - Both shorts three times wider (12/24 um). The two cycles of a forced
        code then agree within 63 uV at ss_cold and 21 uV at tt.
 
+The failures of the search for a cheaper integration are given in the
+following table. Each run is a deck of the check rerun by hand with other
+options, outside the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - A crossing run at ss with wcs passives, under gear integration at
+       reltol 1e-3 with KLU, stopped at 65.1 ns with a time step of
+       1.25e-21 s. Its last accepted steps grew from 37 to 272 ps while the
+       latch of comparator 4 regenerated (0.41 V over the last three points)
+       and the DAC plates moved by 0.2 V. The node named, refp, is only the
+       first node that fails the convergence test: a 0.1 ohm series
+       resistance on the reference decoupling left the stop where it was.
+       Below 10 fC a node's truncation-error tolerance is set by chgtol
+       (1e-14 C) times reltol, a few millivolts a step on a latch node of a
+       few femtofarads, so the step grows through a regeneration.
+     - A charge tolerance of 1e-15 C with trapezoidal integration at reltol
+       1e-3 and KLU ran all nine stopped runs through to their end (recovery,
+       sine, psrr and comparator decks at tt, ss_hot, ss_cold and ff_cold),
+       and a twelve-cycle sine run at tt took 112 s against 157 s
+       under gear at reltol 3e-4. With the input held for 20 cycles at tt
+       the residue moved by 3.5 uV rms from cycle to cycle, against 0.77 uV
+       under gear at reltol 3e-4 (0.53 uV at ss_cold). 3e-15 C stopped in
+       one of the nine runs, a psrr run at ss_cold.
+   * - The same setting (chgtol 1e-15, trapezoidal, reltol 1e-3, KLU) then
+       stopped at 363 ns in the psrr deck of the check at ss_cold, sample 1,
+       with and without ripple.
+     - None yet. The check keeps gear integration at reltol 3e-4, and
+       cpu_budget stays on the pending list. A charge tolerance that stops
+       nowhere would save about a quarter of the cost, not the third that
+       the plan's 300 CPU-minutes need, so fewer devices or cycles are
+       needed as well.
+
 The failures of the sampler overstress work are given in the following table.
 The worst device is xprotect of the SM bootstraps at switch turn-off, where
 its drain-source voltage reaches 1.39 to 1.50 V for 120 to 430 ps after
@@ -307,6 +344,8 @@ the pending list with its figures. The plan's noise budget for the OTA
 (90 uV rms, input-referred) is missed: the .noise estimate of the ota bench
 is 112 uV at tt now that the loop includes the amplify-phase switches and
 the back end's sampling switches, against 103 uV without them. The check
-costs about twice the plan's 300 CPU-minutes, because only gear integration
-at reltol 3e-4 has run the stage benches without a time-step stop, and a
-stage cycle costs about 15 s there with eight runs on eight cores.
+costs about 1.5 times the plan's 300 CPU-minutes, because only gear
+integration at reltol 3e-4 has run every stage bench without a time-step
+stop, and a stage cycle costs about 15 s there with eight runs on eight
+cores. A tighter charge tolerance with trapezoidal integration stopped in
+fewer runs but not in none (Section 1).

@@ -122,15 +122,25 @@ save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(acc1) v(acc2) v(acc3) v(a
 +    v(phic) v(tp6) v(tn6) v(half) v(vdd) i(vcmp)
 tran 1n 3800n 0 5n
 
-* Top plates of the last tested comparator over the 50 ps before PHIC
+* Top plates of the last tested comparator, 50 ps apart before PHIC
+* The last reading stays 50 ps ahead of the PHIC midpoint, because at 20 ps
+* the rising tail already kicked the plates by 0.19 mV at ss_cold.
 let halfvdd = v(half)[0]
 meas tran tlatch when v(phic)=$&halfvdd rise=38
-let tearly = tlatch - 70p
-let tlate  = tlatch - 20p
 let top6 = v(tn6) - v(tp6)
-meas tran vearly find top6 at=$&tearly
-meas tran vlate  find top6 at=$&tlate
-let settle = abs(vlate - vearly) * 1000
+let tplate1 = tlatch - 150p
+let tplate2 = tlatch - 100p
+let tplate3 = tlatch - 50p
+meas tran plate1 find top6 at=$&tplate1
+meas tran plate2 find top6 at=$&tplate2
+meas tran plate3 find top6 at=$&tplate3
+let plate1_mv = plate1 * 1000
+let plate2_mv = plate2 * 1000
+let plate3_mv = plate3 * 1000
+echo "before_phic_ps,top_plates_mv" > plates.csv
+echo "150,$&plate1_mv" >> plates.csv
+echo "100,$&plate2_mv" >> plates.csv
+echo "50,$&plate3_mv" >> plates.csv
 meas tran icmp avg i(vcmp) from=100n to=3800n
 let power = icmp * v(vdd)[0] * 1e6
 
@@ -153,7 +163,6 @@ echo "5,187.5,$&trip5" >> trips.csv
 meas tran acc6 find v(acc6) at=3799n
 let trip6 = 312.5 + acc6 * 1000
 echo "6,312.5,$&trip6" >> trips.csv
-echo "settle_mv = $&settle"
 echo "power_uw = $&power"
 .endc
 

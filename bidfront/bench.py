@@ -297,6 +297,24 @@ def comparator(arguments):
         emit(f"offset{k}_mv", offset)
     emit("offset_mv", abs(measure.largest_magnitude(offsets)))
 
+    # top plates of comparator 6 at its trip point, before PHIC
+    path = run_file("plates.csv")
+    if not path.is_file():
+        raise BenchError("plates.csv is missing")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    try:
+        before = [float(row["before_phic_ps"]) for row in rows]
+        plates = [float(row["top_plates_mv"]) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"plates.csv is garbled: {error}") from error
+    if before != [150.0, 100.0, 50.0]:
+        raise BenchError(f"plates.csv holds readings at {before} ps before PHIC, not 150, 100 and 50")
+    try:
+        emit("plate_error_mv", measure.settle_remainder(plates))
+    except measure.MeasureError as error:
+        raise BenchError(f"plates.csv: {error}") from error
+
 
 # ==============================================================================
 # Command line

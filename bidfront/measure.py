@@ -184,6 +184,23 @@ def first_settled(values, final, tolerance):
     return last if last < values.size else None
 
 
+def settle_remainder(values):
+    """Distance of the last of three equally spaced readings from where they settle.
+
+    Three points of one decaying exponential give its end value (Aitken's
+    extrapolation). Readings that do not decay toward one value, because they
+    ring or still speed up, return their whole motion instead.
+    """
+    values = _array(values, "readings", 3)
+    if values.size != 3:
+        raise MeasureError(f"readings: need 3 values, got {values.size}")
+    early = values[1] - values[0]
+    late = values[2] - values[1]
+    if early * late > 0 and abs(late) < abs(early):
+        return float(abs(late * late / (early - late)))
+    return float(abs(early) + abs(late))
+
+
 def largest_magnitude(values):
     """The value of largest magnitude, with its sign."""
     values = _array(values, "values", 1)

@@ -262,6 +262,35 @@ options, outside the check.
        nowhere would save about a quarter of the cost, not the third that
        the plan's 300 CPU-minutes need, so fewer devices or cycles are
        needed as well.
+   * - A capacitor of 10 aF from every node to ground (ngspice's cshunt),
+       with trapezoidal integration at reltol 1e-3 and KLU, ran the psrr
+       run at ss_cold, sample 1, to its end at 0.5 of the cost of gear at
+       reltol 3e-4, where the same setting without it had stopped. In a
+       sweep of the check's stage decks it then stopped in 11 of 26 runs
+       (sine and ramp at tt, ss_hot and ss_cold, ramp at ff_cold, settling
+       and recovery at ss_hot, psrr at tt and ss_hot). Each stop fell 2 to
+       3 ns after a CLK fall. In the sine run at ss_cold the last accepted
+       steps had grown to 160 to 230 ps while the clock generator's delay
+       chain switched, and the bootstrap discharge nodes changed sign from
+       one step to the next, the ringing of trapezoidal integration on a
+       node whose time constant is far below the step. With the input held,
+       the residue moved by 11.4 uV rms from cycle to cycle at tt, over the
+       10 uV that the psrr and settling benches allow, and the comparator
+       trips moved by up to 8 mV against gear at reltol 3e-4.
+     - None. Gear integration at reltol 1e-3 with the same node capacitors
+       and KLU stopped in 4 of the 8 psrr runs.
+   * - Trapezoidal integration at reltol 3e-4 with KLU and the 10 aF node
+       capacitors ran all 8 psrr runs at 0.72 of the time of gear at reltol
+       3e-4 (130 against 180 s a run), with a held-input residue noise of
+       0.83 uV rms at tt and 0.60 uV at ss_cold, and comparator trips
+       within 0.03 mV of gear's in sample 1. It stopped in 1 of the 20
+       comparator runs at tt (sample 20, at 1.75 us).
+     - Not taken. A stop voids the check, and at one stop in about 30 runs
+       a clean-clone check of some 50 transient runs would fail about every
+       second time. The PSRR read from the two settings agreed within
+       0.3 dB at ss_cold, the lowest corner, and differed by up to 5 dB
+       above 59 dB, where the ripple leaves only a few microvolts in the
+       residue.
 
 The failures of the sampler overstress work are given in the following table.
 The worst device is xprotect of the SM bootstraps at switch turn-off, where

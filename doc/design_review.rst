@@ -35,8 +35,13 @@ says that it is still open.
      - serious
      - The plates move on the fall of PHI1, and the latch fires on PHIC
        about 0.4 ns later.
-     - comparator bench and the top-plate settling before PHIC at ss_cold and
-       ff_cold. PHIC now rises 1.0 ns after PHI1 falls at tt and 1.3 ns at ss_cold, from a later clock tap, after the plates were found 2 to 6 mV off at ss_cold with the earlier 0.45 ns gap. The comparator bench runs at tt only, so the settling before PHIC at ss_cold and ff_cold was measured in a stand-in run outside CI (open for the new gap).
+     - comparator bench, project row flash_plate_settling at every corner.
+       PHIC now rises 1.0 ns after PHI1 falls at tt and 1.3 ns at ss_cold,
+       from a later clock tap, after the plates were found 2 to 6 mV off at
+       ss_cold with the earlier 0.45 ns gap. The bench reads comparator 6's
+       top-plate difference at its trip point 150, 100 and 50 ps before
+       PHIC and extrapolates its distance from the settled value, at most
+       1 mV. Met on the schematic in the check named in the README.
    * - R3
      - The PHI1E top-plate switches and their tree sat outside the drawn
        sampler, so the extracted network would miss half of each time

@@ -177,8 +177,14 @@ def test_recovery_fails_when_never_settled(tmp_path, monkeypatch):
 # Comparator trips
 # ------------------------------------------------------------------------------
 
-def write_trips(path, rows):
+def write_trips(path, rows, plates=(3.0, 1.2, 0.48)):
     text = "comparator,threshold_mv,trip_mv\n" + "".join(f"{k},{t},{v}\n" for k, t, v in rows)
+    path.write_text(text)
+    write_plates(path.parent / "plates.csv", plates)
+
+
+def write_plates(path, readings, before=(150, 100, 50)):
+    text = "before_phic_ps,top_plates_mv\n" + "".join(f"{b},{v}\n" for b, v in zip(before, readings))
     path.write_text(text)
 
 
@@ -260,9 +266,34 @@ def test_sine_top_plate_motion_is_charge_neutral(tmp_path, monkeypatch, capsys):
     assert figures(capsys)["aperture_mv"] < 0.05
 
 
+def test_comparator_plates_settling_and_missing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rows = [(k, 0.0, 1.0) for k in range(1, 7)]
+
+    # 4 mV decaying with a 50 ps time constant, 4 e^-3 mV left at the third
+    write_trips(tmp_path / "trips.csv", rows, plates=[4.0 * np.exp(-k) for k in (1, 2, 3)])
+    assert bench.main(["comparator"]) == 0
+    assert figures(capsys)["plate_error_mv"] == pytest.approx(4.0 * np.exp(-3.0), rel=1e-4)
+
+    # rising toward -1 mV from below reads the same distance
+    write_trips(tmp_path / "trips.csv", rows, plates=[-1.0 - 4.0 * np.exp(-k) for k in (1, 2, 3)])
+    assert bench.main(["comparator"]) == 0
+    assert figures(capsys)["plate_error_mv"] == pytest.approx(4.0 * np.exp(-3.0), rel=1e-4)
+
+    (tmp_path / "plates.csv").unlink()
+    assert bench.main(["comparator"]) == 1
+    write_plates(tmp_path / "plates.csv", [1.0, 0.5])
+    assert bench.main(["comparator"]) == 1
+    write_plates(tmp_path / "plates.csv", [1.0, 0.5, 0.2], before=(50, 100, 150))
+    assert bench.main(["comparator"]) == 1
+    write_plates(tmp_path / "plates.csv", [1.0, "open", 0.2])
+    assert bench.main(["comparator"]) == 1
+
+
 def test_comparator_case_file(tmp_path, monkeypatch, capsys):
     case = Path(__file__).parent / "cases" / "trips_unequal.csv"
     (tmp_path / "trips.csv").write_text(case.read_text())
+    write_plates(tmp_path / "plates.csv", [3.0, 1.2, 0.48])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["comparator"]) == 0
     result = figures(capsys)

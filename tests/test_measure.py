@@ -197,6 +197,26 @@ def test_settle_check_passes_and_fails():
     assert not ok and step == pytest.approx(3e-4)
 
 
+def test_settle_remainder_of_an_exponential():
+    tau, spacing, remainder = 40e-12, 50e-12, 0.3e-3
+    readings = [remainder * np.exp(spacing * k / tau) for k in (2, 1, 0)]
+    assert measure.settle_remainder(readings) == pytest.approx(remainder)
+    assert measure.settle_remainder([0.6 - r for r in readings]) == pytest.approx(remainder)
+    assert measure.settle_remainder([0.6 + 2 * r for r in readings]) == pytest.approx(2 * remainder)
+
+
+def test_settle_remainder_of_motion_that_does_not_decay():
+    assert measure.settle_remainder([0.0, 1.0, 3.0]) == pytest.approx(3.0)
+    assert measure.settle_remainder([0.0, 1.0, 0.5]) == pytest.approx(1.5)
+    assert measure.settle_remainder([0.2, 0.2, 0.2]) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_remainder([0.1, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.settle_remainder([0.1, 0.2, 0.3, 0.4])
+    with pytest.raises(measure.MeasureError):
+        measure.settle_remainder([0.1, float("nan"), 0.3])
+
+
 def test_first_settled_index():
     values = np.array([1.0, 0.5, 0.2, 0.1005, 0.1001, 0.1])
     assert measure.first_settled(values, 0.1, 1e-3) == 3

@@ -18,7 +18,7 @@ deps:
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
 # ------------------------------------------------------------------------------
 sim: deps
-	@echo "sim: one sine run at tt, about 30 minutes of one core"
+	@echo "sim: one sine run at tt, 16 to 33 minutes of one core by the machine's speed"
 	$(SIGNOFF) sim signoff/bidfront.toml sine --corner tt
 	$(PYTHON) -m bidfront.plot $(SINE)/bench.raw build/plots/sine_tt.png
 

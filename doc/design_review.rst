@@ -196,15 +196,17 @@ that shows it are given in the following table.
    * - F3
      - The check took 586 CPU-minutes and 84 minutes on 8 cores.
      - serious
-     - Four warm-up cycles in place of twelve, a shorter settling record,
-       gear integration at the default reltol in the long benches and reltol
-       3e-4 only in the psrr, settling and comparator decks. Held for 20
-       cycles, the residue moved by at most 2 uV from cycle to cycle at tt
-       and ss_cold.
-     - the README's CPU table from the check itself. Open: the check now takes 462 CPU-minutes and 63 minutes on
-       8 cores, down from 586 and 84, but over the plan's 300, because only
-       gear integration at reltol 3e-4 ran the stage benches without a
-       time-step stop (design notes, Section 1).
+     - Four warm-up cycles in place of twelve and a shorter settling record.
+       Every deck keeps gear integration at reltol 3e-4, because each
+       cheaper setting tried stopped with a collapsed time step in some
+       stage runs (design notes, Section 1). Held for 20 cycles, the residue
+       moved by at most 0.8 uV rms from cycle to cycle at tt and ss_cold
+       under that setting.
+     - the README's CPU table from the check itself. Open: the latest
+       clean-clone check took 248 CPU-minutes and 33 minutes on 8 cores,
+       inside the plan's 300 and 45, but two earlier ones of the same
+       circuits took 462 and 601, with every run about twice as long, so
+       the budget holds only on a machine as fast as the latest.
    * - F4
      - Two bootstrap devices saw 1.45 V at ff_cold.
      - serious

@@ -1,18 +1,19 @@
 # ==============================================================================
 # Makefile  main job, tests and sign-off of the bidfront stage
 # ==============================================================================
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SINE    := build/signoff/bidfront.sim.sine/spec/sine/tt
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test signoff crossings tables clean
+.PHONY: deps sim check test gds signoff crossings tables clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
 # ------------------------------------------------------------------------------
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib gdstk
 
 # ------------------------------------------------------------------------------
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
@@ -25,10 +26,20 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: deps test signoff
+check: deps test gds signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Drawn sampler, first cut, built here and never committed
+# ------------------------------------------------------------------------------
+gds: deps
+	$(PYTHON) layout/sampler.py build/gds/sampler.gds
+
+doc/sampler_layout.png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	    -rd gds=build/gds/sampler.gds -rd png=$@ -r layout/capacitor_field.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

@@ -364,17 +364,47 @@ Every bench but overstress meets its row at every crossing. The overstress
 misses are the open failure of Section 1, and its operating-point failures
 with the bcs and wcs passives are listed with it on the pending list.
 
+The failures of the first drawn sampler are given in the following table.
+The cell is drawn by layout/sampler.py, with the capacitor field in
+layout/capacitor_field.py and the bootstraps in layout/boost.py. It has no
+DRC error in the kit's KLayout deck (density rules left to chip level), and
+`signoff extract` matched it to the schematic with the estimated loads taken
+out. The figures are the sums of the extracted capacitances on each net,
+read from that netlist by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Failure and cause
+     - Fix
+   * - The cell is 619 x 121 um, with the six flash groups in one 463 um
+       row. FINP and FINN carry 310 fF each against 27 fF estimated, 156 fF
+       of it between them, because the interleaved P and N units of each
+       flash group put their Metal5 bottom plates side by side and the two
+       buses run together along the row. gate_tp and gate_tn carry 150 and
+       135 fF against 30 fF, 77 fF of it between the two trunks. TMP and
+       TMN carry 67 and 79 fF against 10 fF, and BN1 sees 15 fF to BN2.
+     - Not made yet. The next floorplan keeps P and N units in separate
+       rows of each group with a shielded gap, folds the six groups into
+       two columns beside the MDAC array, and separates the two gate trunks.
+   * - With the extraction in place of the schematic, the settling run at
+       tt read a settling error of 3.3 mV against the 0.5 mV limit, and the
+       overstress deck at tt found no operating point.
+     - None yet. The sampler has no layout key in the check, so every bench
+       still simulates the schematic with its estimated loads.
+
 2. Open failures
 ================
 
-Three failures are open. No sampler bootstrap yet keeps every device within
+Four failures are open. No sampler bootstrap yet keeps every device within
 the supply plus 50 mV (Section 1), so the sampler_overstress row stands on
 the pending list with its figures. The plan's noise budget for the OTA
 (90 uV rms, input-referred) is missed: the .noise estimate of the ota bench
 is 112 uV at tt now that the loop includes the amplify-phase switches and
 the back end's sampling switches, against 103 uV without them. The check
-costs about 1.5 times the plan's 300 CPU-minutes, because only gear
-integration at reltol 3e-4 has run every stage bench without a time-step
-stop, and a stage cycle costs about 15 s there with eight runs on eight
-cores. A tighter charge tolerance with trapezoidal integration stopped in
-fewer runs but not in none (Section 1).
+keeps gear integration at reltol 3e-4, the only setting that has run every
+stage bench without a time-step stop, and its cost follows the machine: 248
+CPU-minutes in the latest clean-clone check and 462 and 601 in two earlier
+ones. The first drawn sampler misses settling_error on its extraction
+(Section 1), so it is not yet in the check.

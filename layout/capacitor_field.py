@@ -1,0 +1,359 @@
+# ==============================================================================
+# capacitor_field.py  MDAC and flash capacitor field of the sampler
+# ==============================================================================
+import os
+import subprocess
+import sys
+
+PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT   = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
+UNITS     = {"cmim_9p95": "9.95u", "cmim_1p24": "1.24u"}
+
+
+# ==============================================================================
+# Unit cells inside KLayout
+# ==============================================================================
+# KLayout runs this same file with -rd cells=DIR, and with -rd png=FILE for
+# the picture, so the kit PCells and the plot need no second script.
+
+def write_units(folder):
+    import pya
+    for name, side in UNITS.items():
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        pcell = layout.create_cell("cmim", "SG13_dev", {"w": side, "l": side})
+        unit = layout.create_cell(name)
+        unit.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
+        unit.flatten(True)
+        unit.write(os.path.join(folder, name + ".gds"))
+
+
+def write_png(gds, png):
+    import pya
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    frame = view.active_cellview().cell.dbbox()
+    width = 1600
+    view.save_image(png, width, int(width * frame.height() / frame.width()) + 40)
+
+
+if "cells" in globals():
+    write_units(globals()["cells"])
+    sys.exit(0)
+if "png" in globals():
+    write_png(globals()["gds"], globals()["png"])
+    sys.exit(0)
+
+import gdstk
+
+
+# ==============================================================================
+# Layers and rules
+# ==============================================================================
+M3, VIA3, M4, VIA4, M5, TM1 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (126, 0)
+TEXT                        = 25
+
+TM1_WIDTH     = 1.64       # TM1.a
+TM1_SPACE     = 1.64       # TM1.b
+M5_SPACE      = 0.24       # Mn.e, wider than 0.39
+M5_SPACE_WIDE = 0.60       # Mn.f, wider than 10
+VIA           = 0.19       # Vn.a
+WIRE          = 0.38       # stays under the 0.39 wide-metal width
+PAD_M4        = 0.60
+PAD_M5        = 1.00
+TRACK_PITCH   = 1.00
+STUB_CLEAR    = 1.20       # stub pads to the dummy ring
+GROUP_GAP     = 2.00
+ROW_OFFSET    = 0.60       # via offset when two rows share a column
+
+CTH = [5, 3, 1, 1, 3, 5]
+
+
+# ==============================================================================
+# Drawing helpers
+# ==============================================================================
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT))
+
+
+def stack(cell, x, y, net, via3=True):
+    if via3:
+        square(cell, VIA3, x, y, VIA)
+    square(cell, M4, x, y, PAD_M4)
+    square(cell, VIA4, x, y, VIA)
+    square(cell, M5, x, y, PAD_M5)
+    label(cell, M5, net, x, y)
+
+
+class Unit:
+    """One cmim PCell with the plate extents read from its shapes."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        extent = {}
+        for polygon in cell.polygons:
+            key = (polygon.layer, polygon.datatype)
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            low, high = extent.get(key, (x0, x1))
+            extent[key] = (min(low, x0), max(high, x1))
+        self.side = extent[(36, 0)][1] - extent[(36, 0)][0]
+        centre = self.side / 2
+        native = max(abs(v - centre) for v in extent[TM1])
+        # The 1.24u PCell draws its top plate 1.26u wide, under TM1.a, so a
+        # 1.64u TopMetal1 square is drawn over every small unit.
+        self.patch = native < TM1_WIDTH / 2
+        self.tm = max(native, TM1_WIDTH / 2)
+        self.m5 = max(abs(v - centre) for v in extent[M5])
+        space = M5_SPACE_WIDE if 2 * self.m5 > 10 else M5_SPACE
+        self.pitch_x = max(2 * self.m5 + space, 2 * self.tm + TM1_SPACE)
+        self.pitch_y = 2 * self.tm + 2 * TM1_SPACE + TM1_WIDTH
+
+
+# ==============================================================================
+# Array with buses and dummy ring
+# ==============================================================================
+# Rows sit between TopMetal1 buses whose nets alternate, so each unit reaches
+# its own top-plate bus without a crossing. Bottom plates drop to Metal4
+# under the unit and leave below the dummy ring.
+
+class Array:
+
+    def __init__(self, top, unit, rows, top_nets, x0, y0):
+        self.top, self.unit, self.rows, self.top_nets = top, unit, rows, top_nets
+        count_r, count_c = len(rows), len(rows[0])
+        spines = count_r > 1
+        reach = max(unit.pitch_x, unit.pitch_y) if spines else unit.pitch_x
+        self.xs = [x0 + j * unit.pitch_x for j in range(count_c)]
+        self.ys = [y0 + r * unit.pitch_y for r in range(count_r)]
+        self.left, self.right = self.xs[0] - reach, self.xs[-1] + reach
+        self.bottom, self.upper = self.ys[0] - unit.pitch_y, self.ys[-1] + unit.pitch_y
+        self.vias = []
+
+        self.place_units()
+        self.draw_buses(spines)
+        self.draw_dummies()
+
+    def place(self, x, y):
+        side = self.unit.side
+        self.top.add(gdstk.Reference(self.unit.cell, (x - side / 2, y - side / 2)))
+        if self.unit.patch:
+            square(self.top, TM1, x, y, TM1_WIDTH)
+
+    # units and straps
+    def place_units(self):
+        unit, count_r = self.unit, len(self.rows)
+        for r, row in enumerate(self.rows):
+            for j, (top_net, bottom_net) in enumerate(row):
+                x, y = self.xs[j], self.ys[r]
+                self.place(x, y)
+                bus = r if self.top_nets[r % 2] == top_net else r + 1
+                edge = self.bus_span(bus)
+                box(self.top, TM1, x - TM1_WIDTH / 2, y, x + TM1_WIDTH / 2,
+                    edge[0] if bus == r else edge[1])
+                offset = 0 if count_r == 1 else (-ROW_OFFSET if r == 0 else ROW_OFFSET)
+                self.vias.append((bottom_net, x + offset, y))
+                square(self.top, VIA4, x + offset, y, VIA)
+
+    def bus_span(self, index):
+        unit = self.unit
+        if index < len(self.ys):
+            high = self.ys[index] - unit.tm - TM1_SPACE
+            return high - TM1_WIDTH, high
+        low = self.ys[-1] + unit.tm + TM1_SPACE
+        return low, low + TM1_WIDTH
+
+    # top-plate buses
+    def draw_buses(self, spines):
+        unit = self.unit
+        first, last = self.xs[0] - unit.tm, self.xs[-1] + unit.tm
+        for side, net in enumerate(self.top_nets):
+            buses = [b for b in range(len(self.ys) + 1) if b % 2 == side]
+            join = spines and len(buses) > 1
+            outer = TM1_SPACE + TM1_WIDTH
+            start = first - outer if join and side == 0 else first
+            stop = last + outer if join and side == 1 else last
+            for b in buses:
+                low, high = self.bus_span(b)
+                box(self.top, TM1, start, low, stop, high)
+            low, high = self.bus_span(buses[0])[0], self.bus_span(buses[-1])[1]
+            if join:
+                spine = start if side == 0 else stop - TM1_WIDTH
+                box(self.top, TM1, spine, low, spine + TM1_WIDTH, high)
+            label(self.top, TM1, net, start + TM1_WIDTH / 2 if side == 0 else stop - TM1_WIDTH / 2,
+                  sum(self.bus_span(buses[0])) / 2)
+
+    # dummy ring on VSS
+    def draw_dummies(self):
+        unit, half = self.unit, TM1_WIDTH / 2
+        columns = [self.left] + self.xs + [self.right]
+        for y in [self.bottom] + self.ys + [self.upper]:
+            for x in columns:
+                if y in (self.bottom, self.upper) or x in (self.left, self.right):
+                    self.place(x, y)
+        for y in (self.bottom, self.upper):
+            box(self.top, TM1, self.left - half, y - half, self.right + half, y + half)
+            box(self.top, M5, self.left, y - unit.m5, self.right, y + unit.m5)
+        for x in (self.left, self.right):
+            box(self.top, TM1, x - half, self.bottom, x + half, self.upper)
+            box(self.top, M5, x - unit.m5, self.bottom, x + unit.m5, self.upper)
+
+    def exit_y(self):
+        return self.bottom - self.unit.m5 - STUB_CLEAR
+
+    def bounds(self):
+        m5 = self.unit.m5
+        return self.left - m5, self.bottom - m5, self.right + m5, self.upper + m5
+
+
+# ==============================================================================
+# Placement patterns
+# ==============================================================================
+
+def mdac_rows():
+    order = ["P", "N", "N", "P", "P", "N", "N", "P"]
+    count = {"P": 0, "N": 0}
+    row = []
+    for side in order:
+        count[side] += 1
+        row.append(("TM" + side, "B%s%d" % (side, count[side])))
+    return [row]
+
+
+def flash_rows(k, n):
+    # Two rows, point symmetric, so each class has its centroid at the centre
+    # except the single odd Cth unit per side, which takes the middle column.
+    classes = {"A": ("TP%d" % k, "FINP"), "B": ("TN%d" % k, "FINN"),
+               "C": ("TP%d" % k, "HP%d" % k), "D": ("TN%d" % k, "HN%d" % k)}
+    columns = 16 + n
+    middle = (columns - 1) // 2
+    lower = [None] * columns
+    lower[middle] = "C"
+    for d in range(1, middle + 1):
+        if d <= (n - 1) // 2:
+            pair = ("C", "D")
+        else:
+            pair = ("A", "B") if d % 2 else ("B", "A")
+        lower[middle - d], lower[middle + d] = pair
+    upper = lower[::-1]
+    upper[middle] = "D"
+    return [[classes[c] for c in lower], [classes[c] for c in upper]]
+
+
+# ==============================================================================
+# Bottom-plate exits
+# ==============================================================================
+
+def exit_direct(top, array):
+    # MDAC bottom plates are one unit each, so every Metal4 drop ends in its own stub.
+    y = array.exit_y() - PAD_M5 / 2
+    for net, x, y_via in array.vias:
+        box(top, M4, x - WIRE / 2, y, x + WIRE / 2, y_via + VIA)
+        stack(top, x, y, net, via3=False)
+
+
+def exit_tracks(top, groups, tracks):
+    spans = {}
+    for array in groups:
+        for net, x, y_via in array.vias:
+            y = tracks[net]
+            box(top, M4, x - WIRE / 2, y - VIA, x + WIRE / 2, y_via + VIA)
+            square(top, VIA3, x, y, VIA)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        box(top, M3, low - VIA, tracks[net] - WIRE / 2, high + VIA, tracks[net] + WIRE / 2)
+    return spans
+
+
+def stub_track(top, net, x, y, reach):
+    box(top, M3, min(x, reach) - VIA, y - WIRE / 2, max(x, reach) + VIA, y + WIRE / 2)
+    stack(top, x, y, net)
+
+
+# ==============================================================================
+# Field
+# ==============================================================================
+
+def build(gds):
+    folder = os.path.join(os.path.dirname(os.path.abspath(gds)), "cells")
+    os.makedirs(folder, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=KLAYOUT)
+    subprocess.run(["klayout", "-zz", "-rd", "cells=" + folder, "-r", os.path.abspath(__file__)],
+                   check=True, env=env)
+
+    library = gdstk.Library("sampler")
+    units = {}
+    for name in UNITS:
+        cell = gdstk.read_gds(os.path.join(folder, name + ".gds")).cells[0]
+        library.add(cell)
+        units[name] = Unit(cell)
+    top = library.new_cell("sampler")
+
+    # flash groups in a row
+    small, groups, x0 = units["cmim_1p24"], [], 0.0
+    for k, n in enumerate(CTH, start=1):
+        rows = flash_rows(k, n)
+        probe = Array(gdstk.Cell("probe"), small, rows, ("TP%d" % k, "TN%d" % k), 0.0, 0.0)
+        shift = x0 - probe.bounds()[0]
+        groups.append(Array(top, small, rows, ("TP%d" % k, "TN%d" % k), shift, 0.0))
+        x0 = groups[-1].bounds()[2] + GROUP_GAP
+
+    # dummy rings joined across the gaps
+    half = TM1_WIDTH / 2
+    for before, after in zip(groups, groups[1:]):
+        for y in (before.bottom, before.upper):
+            box(top, TM1, before.right, y - half, after.left, y + half)
+            box(top, M5, before.right, y - small.m5, after.left, y + small.m5)
+
+    # flash tracks and stubs
+    base = groups[0].exit_y()
+    tracks = {}
+    for k, array in enumerate(groups, start=1):
+        tracks["HP%d" % k] = base
+        tracks["HN%d" % k] = base - TRACK_PITCH
+    tracks["FINP"] = base - 2 * TRACK_PITCH
+    tracks["FINN"] = base - 3 * TRACK_PITCH
+    spans = exit_tracks(top, groups, tracks)
+    for k, array in enumerate(groups, start=1):
+        stub_track(top, "HP%d" % k, array.left, tracks["HP%d" % k], spans["HP%d" % k][0])
+        stub_track(top, "HN%d" % k, array.right, tracks["HN%d" % k], spans["HN%d" % k][1])
+    stub_track(top, "FINP", groups[0].left - 2 * PAD_M5, tracks["FINP"], spans["FINP"][0])
+    stub_track(top, "FINN", groups[-1].right + 2 * PAD_M5, tracks["FINN"], spans["FINN"][1])
+
+    # MDAC above the flash row
+    big = units["cmim_9p95"]
+    probe = Array(gdstk.Cell("probe"), big, mdac_rows(), ("TMP", "TMN"), 0.0, 0.0)
+    lift = groups[0].bounds()[3] + GROUP_GAP + STUB_CLEAR + PAD_M5 - probe.bounds()[1]
+    shift = groups[0].left - probe.left
+    mdac = Array(top, big, mdac_rows(), ("TMP", "TMN"), shift, lift)
+    exit_direct(top, mdac)
+
+    # one VSS network for every dummy plate
+    box(top, TM1, mdac.left - half, groups[0].upper, mdac.left + half, mdac.bottom)
+    box(top, M5, mdac.left - small.m5, groups[0].upper, mdac.left + small.m5, mdac.bottom)
+    label(top, TM1, "VSS", mdac.left, mdac.upper)
+    label(top, M5, "VSS", mdac.left, mdac.upper)
+
+    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+    library.write_gds(gds)
+    return top, groups, mdac
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sampler.gds"
+    cell, _, _ = build(target)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print("sampler %.2f x %.2f um" % (x1 - x0, y1 - y0))

@@ -1,0 +1,439 @@
+# ==============================================================================
+# sampler.py  sampler cell with bootstraps, switches and wiring
+# ==============================================================================
+import os
+import sys
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+
+import boost                                                        # noqa: E402
+import capacitor_field as field                                     # noqa: E402
+from boost import rect, square, snap                                # noqa: E402
+
+PDK_ROOT    = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELL_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+STDCELL_GDS = os.path.join(STDCELL_DIR, "gds", "sg13g2_stdcell.gds")
+
+# layer, datatype
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+METAL2  = (10, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+VIA4    = (66, 0)
+METAL5  = (67, 0)
+TOPVIA1 = (125, 0)
+TM1     = (126, 0)
+TEXT    = 25
+
+# drawing values, um
+VIA         = 0.19
+WIRE        = 0.20                                  # local track width
+TRUNK       = 0.38                                  # long lines, under the 0.39 wide rule
+TRACK_PITCH = 0.50
+TRUNK_PITCH = 0.80
+END         = 0.15                                  # line end past a via centre
+PAD_M4      = 0.60                                  # clears the 0.144 um2 minimum area
+TV1_SIDE    = 0.42
+TV1_M5      = 0.10
+WIDE_SPACE  = 0.60                                  # Metal5 next to a plate over 10 um
+TAP_REACH   = 10.0                                  # row length between substrate taps
+LINE_SPACE  = 0.25                                  # checked between any two lines
+
+
+# ==============================================================================
+# Nets on Metal3 and Metal4
+# ==============================================================================
+# Horizontal lines are Metal3 and vertical lines Metal4, so a crossing only
+# connects where a Via3 is drawn. Every line is kept with its net and checked
+# against the others on the same layer before the file is written.
+
+class Wiring:
+
+    def __init__(self, top):
+        self.top   = top
+        self.lines = {METAL3: [], METAL4: []}
+
+    def add(self, layer, net, x0, y0, x1, y1):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.lines[layer].append((net, box))
+        rect(self.top, layer, *box)
+
+    def hline(self, net, y, xa, xb, width=WIRE):
+        self.add(METAL3, net, min(xa, xb) - END, y - width / 2, max(xa, xb) + END, y + width / 2)
+
+    def vline(self, net, x, ya, yb, width=WIRE):
+        self.add(METAL4, net, x - width / 2, min(ya, yb) - END, x + width / 2, max(ya, yb) + END)
+
+    def via3(self, x, y):
+        square(self.top, VIA3, x, y, VIA)
+
+    def jog(self, net, x, ya, yb, width=WIRE):
+        self.vline(net, x, ya, yb, width)
+        self.via3(x, ya)
+        self.via3(x, yb)
+
+    def check(self):
+        for layer, lines in self.lines.items():
+            for i, (net_a, a) in enumerate(lines):
+                for net_b, b in lines[i + 1:]:
+                    if net_a == net_b:
+                        continue
+                    gap_x = max(a[0] - b[2], b[0] - a[2])
+                    gap_y = max(a[1] - b[3], b[1] - a[3])
+                    if max(gap_x, gap_y) < LINE_SPACE:
+                        raise ValueError(f"{net_a} and {net_b} too close on {layer}: {a} {b}")
+
+
+# ==============================================================================
+# Switch rows
+# ==============================================================================
+# A row is a VSS tap and kit nmos devices side by side. Sources and drains
+# drop on Metal2 to Metal3 tracks below, gates rise to tracks above, as in
+# the bootstrap drawing.
+
+def draw_row(canvas, specs, lower, upper, x0, y0):
+    top, wiring = canvas.top, canvas.wiring
+    devices = []
+    taps = [x0]
+    x = x0 + boost.TAP_WIDTH + boost.DEVICE_GAP
+    for name, w, ng, sd_nets, gate_net in specs:
+        # LU.b allows 20 um from any nmos to a substrate tap
+        if x - taps[-1] > TAP_REACH:
+            taps.append(x)
+            x += boost.TAP_WIDTH + boost.DEVICE_GAP
+        cell = canvas.switch(w, ng)
+        top.add(gdstk.Reference(cell, (x, y0)))
+        device = boost.Device(name, cell, x, sd_nets, gate_net)
+        device.activ = (device.activ[0], device.activ[1] + y0, device.activ[2], device.activ[3] + y0)
+        devices.append(device)
+        x = device.activ[2] + boost.DEVICE_GAP
+    right = x - boost.DEVICE_GAP
+
+    # source and drain drops
+    for device in devices:
+        yv = device.activ[1] + boost.SD_VIA_Y
+        for xs, net in zip(device.strips, device.sd_nets):
+            rect(top, METAL1, xs - boost.STRIP_WIDTH / 2, yv, xs + boost.STRIP_WIDTH / 2, device.activ[1])
+            rect(top, METAL1, xs - boost.M1_STRAP / 2, yv - VIA / 2 - boost.VIA_END,
+                 xs + boost.M1_STRAP / 2, yv + VIA / 2 + boost.VIA_END)
+            square(top, VIA1, xs, yv, VIA)
+            drop(top, xs, yv, lower[net])
+
+    # gate contacts
+    for device in devices:
+        y1 = device.activ[3]
+        yc = y1 + boost.GATE_CONT_Y
+        xg0, xg1 = device.gates[0], device.gates[-1] + device.gate_len
+        xc = (xg0 + xg1) / 2
+        for xg in device.gates:
+            rect(top, GATPOLY, xg, y1, xg + device.gate_len, yc)
+        rect(top, GATPOLY, min(xg0, xc - boost.POLY_PAD / 2), yc - boost.POLY_PAD / 2,
+             max(xg1, xc + boost.POLY_PAD / 2), yc + boost.POLY_PAD / 2)
+        square(top, CONT, xc, yc, boost.CONT_SIDE)
+        square(top, METAL1, xc, yc, boost.M1_PAD)
+        square(top, VIA1, xc, yc, VIA)
+        drop(top, xc, yc, upper[device.gate_net])
+
+    # substrate taps
+    taps.append(right + boost.DEVICE_GAP)
+    right = taps[-1] + boost.TAP_WIDTH
+    for xt in taps:
+        xc, yc = xt + boost.TAP_WIDTH / 2, y0 + boost.TAP_HEIGHT / 2
+        rect(top, ACTIV, xt, y0, xt + boost.TAP_WIDTH, y0 + boost.TAP_HEIGHT)
+        rect(top, PSD, xt - boost.PSD_MARGIN, y0 - boost.PSD_MARGIN,
+             xt + boost.TAP_WIDTH + boost.PSD_MARGIN, y0 + boost.TAP_HEIGHT + boost.PSD_MARGIN)
+        square(top, CONT, xc, yc, boost.CONT_SIDE)
+        square(top, METAL1, xc, yc, boost.M1_PAD)
+        square(top, VIA1, xc, yc, VIA)
+        drop(top, xc, yc, lower["VSS"])
+
+    # tracks
+    for net, y in list(lower.items()) + list(upper.items()):
+        wiring.hline(net, y, x0, right)
+    return x0, right
+
+
+def drop(top, x, y_from, y_to):
+    rect(top, METAL2, x - WIRE / 2, min(y_from, y_to) - VIA / 2 - boost.VIA_END,
+         x + WIRE / 2, max(y_from, y_to) + VIA / 2 + boost.VIA_END)
+    square(top, VIA2, x, y_to, VIA)
+
+
+def tracks(nets, y_first, step):
+    return {net: y_first + step * i for i, net in enumerate(nets)}
+
+
+def pairs(a, b, fingers):
+    return [a if i % 2 == 0 else b for i in range(fingers + 1)]
+
+
+# ==============================================================================
+# Bootstraps
+# ==============================================================================
+
+class Bootstrap:
+    """A placed sampler_boost variant with its port tracks in the top cell."""
+
+    def __init__(self, top, cell, x, y, nets):
+        top.add(gdstk.Reference(cell, (x, y)))
+        strips = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL3]
+        self.ports = {}
+        for label in cell.labels:
+            lx, ly = label.origin
+            for (bx0, by0), (bx1, by1) in strips:
+                if bx0 <= lx <= bx1 and by0 <= ly <= by1:
+                    self.ports[label.text] = (nets[label.text], bx1 + x, ly + y)
+
+
+# ==============================================================================
+# Top-plate taps
+# ==============================================================================
+# TopMetal1 buses reach Metal4 through a Metal5 island. The island keeps the
+# wide-plate Metal5 spacing to every plate around it. Its Metal4 pad is half
+# width because the flash bottom-plate drops pass 0.26 um from it.
+
+def plate_tap(top, wiring, net, x, y, y_track, plates):
+    island = TV1_SIDE + 2 * TV1_M5
+    for (px0, py0), (px1, py1) in plates:
+        gap_x = max(px0 - (x + island / 2), (x - island / 2) - px1)
+        gap_y = max(py0 - (y + island / 2), (y - island / 2) - py1)
+        if max(gap_x, gap_y) < WIDE_SPACE:
+            raise ValueError(f"{net} island at {x:.2f} {y:.2f} too close to Metal5")
+    square(top, TOPVIA1, x, y, TV1_SIDE)
+    square(top, METAL5, x, y, island)
+    square(top, VIA4, x, y, VIA)
+    rect(top, METAL4, x - PAD_M4 / 4, y - PAD_M4 / 2, x + PAD_M4 / 4, y + PAD_M4 / 2)
+    wiring.vline(net, x, y, y_track)
+    wiring.via3(x, y_track)
+
+
+# ==============================================================================
+# Cell
+# ==============================================================================
+
+class Canvas:
+    """Top cell, its wiring and the kit switch cells drawn so far."""
+
+    def __init__(self, library, top, workdir):
+        self.library  = library
+        self.top      = top
+        self.wiring   = Wiring(top)
+        self.workdir  = workdir
+        self.switches = {}
+
+    def switch(self, w, ng):
+        name = f"switch_nmos_w{w:g}_ng{ng}".replace(".", "p")
+        if name not in self.switches:
+            params = {"w": boost.um(w), "l": "0.13u", "ng": str(ng)}
+            self.switches[name] = boost.fetch_pcell(self.library, "nmos", params, name, self.workdir)
+        return self.switches[name]
+
+
+def build(gds):
+    build_dir = os.path.dirname(os.path.abspath(gds))
+    workdir = os.path.join(build_dir, "pcells")
+    os.makedirs(workdir, exist_ok=True)
+
+    # capacitor field
+    top, groups, mdac = field.build(os.path.join(build_dir, "field.gds"))
+    field_m3 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == METAL3]
+    field_m5 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == METAL5]
+    field_m5 += [r.bounding_box() for r in top.references]
+    labels = {(l.text, l.layer): l.origin for l in top.labels}
+
+    library = gdstk.Library("sampler")
+    for cell in [top] + list(top.dependencies(True)):
+        library.add(cell)
+    canvas = Canvas(library, top, workdir)
+    wiring = canvas.wiring
+
+    # bootstrap variants
+    variants = {v: boost.draw_boost(library, v, workdir) for v in ("sm", "sf", "tp")}
+
+    # phi1e inverter from the kit library
+    kit = gdstk.read_gds(STDCELL_GDS)
+    inverter = [c for c in kit.cells if c.name == "sg13g2_inv_4"][0]
+    for cell in [inverter] + list(inverter.dependencies(True)):
+        library.add(cell)
+
+    # ==========================================================================
+    # Floorplan
+    # ==========================================================================
+    bus_nets = ["VSS", "VDD", "PHI1", "PHI1B", "PHI1E", "phi1e_n", "INP", "INN",
+                "VCMI", "gate_smp", "gate_smn", "gate_sfp", "gate_sfn", "gate_tp", "gate_tn"]
+    bus_right = -72.0
+    bus_x = {net: bus_right - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
+    boost_x = {net: min(bus_x.values()) - 2.0 - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
+    boost_right = min(boost_x.values()) - 3.0
+    taps = {net: [] for net in bus_nets}
+    boost_taps = {net: [] for net in bus_nets}
+
+    # bootstrap column
+    column = [
+        ("tp", {"IN": "VCMI", "GATE": "gate_tn", "CLK": "PHI1E", "CLKB": "phi1e_n"}),
+        ("tp", {"IN": "VCMI", "GATE": "gate_tp", "CLK": "PHI1E", "CLKB": "phi1e_n"}),
+        ("sm", {"IN": "INN",  "GATE": "gate_smn", "CLK": "PHI1", "CLKB": "PHI1B"}),
+        ("sm", {"IN": "INP",  "GATE": "gate_smp", "CLK": "PHI1", "CLKB": "PHI1B"}),
+        ("sf", {"IN": "INP",  "GATE": "gate_sfp", "CLK": "PHI1", "CLKB": "PHI1B"}),
+        ("sf", {"IN": "INN",  "GATE": "gate_sfn", "CLK": "PHI1", "CLKB": "PHI1B"}),
+    ]
+    y = 78.0
+    for variant, nets in column:
+        cell = variants[variant]
+        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+        y -= cy1
+        nets = dict(nets, VDD="VDD", VSS="VSS")
+        placed = Bootstrap(top, cell, boost_right - cx1 - 8.0, y, nets)
+        for port, (net, x_end, y_port) in placed.ports.items():
+            wiring.hline(net, y_port, x_end - WIRE, boost_x[net])
+            wiring.via3(boost_x[net], y_port)
+            boost_taps[net].append(y_port)
+        y += cy0 - 3.0
+
+    # MDAC switch row under the MDAC dummy row
+    m5 = mdac.unit.m5
+    row_left = bus_right + 3.0
+    mdac_lower = ["VSS", "VCMI", "INP", "INN", "TMP", "TMN",
+                  "BP1", "BP2", "BP3", "BP4", "BN1", "BN2", "BN3", "BN4"]
+    lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, TRACK_PITCH)
+    device_y = max(lower.values()) + boost.CHANNEL_GAP
+    specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
+    specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
+    specs += [("xtmp", 18.0, 15, pairs("TMP", "VCMI", 15), "gate_tp"),
+              ("xtmn", 18.0, 15, pairs("TMN", "VCMI", 15), "gate_tn")]
+    upper = tracks(["gate_smp", "gate_smn", "gate_tp", "gate_tn"],
+                   device_y + 1.2 + boost.CHANNEL_GAP, TRACK_PITCH)
+    x0, x1 = draw_row(canvas, specs, lower, upper, row_left, device_y)
+    mdac_top = max(upper.values())
+    if x1 > mdac.left - m5 - 2.0:
+        raise ValueError("MDAC switch row runs into the field")
+    for net in ["VSS", "VCMI", "INP", "INN"] + list(upper):
+        wiring.hline(net, (lower | upper)[net], bus_x[net], x0)
+        wiring.via3(bus_x[net], (lower | upper)[net])
+        taps[net].append((lower | upper)[net])
+
+    # MDAC bottom plates
+    for net, xv, yv in mdac.vias:
+        wiring.hline(net, lower[net], x1, xv)
+        wiring.via3(xv, lower[net])
+
+    # MDAC top plates
+    for net in ("TMP", "TMN"):
+        xt, yt = labels[(net, TM1[0])]
+        plate_tap(top, wiring, net, xt, yt, lower[net], field_m5)
+        wiring.hline(net, lower[net], x1, xt)
+
+    # field dummies onto VSS
+    # The dummy plates carry VSS labels on both TopMetal1 and Metal5 but no
+    # via between them, so one TopVia1 in the shared column joins the two.
+    xj, yj = snap(mdac.left), snap((groups[0].upper + mdac.bottom) / 2)
+    square(top, TOPVIA1, xj, yj, TV1_SIDE)
+    xv = mdac.left - m5 + 1.0
+    wiring.hline("VSS", lower["VSS"], x1, xv)
+    wiring.via3(xv, lower["VSS"])
+    square(top, METAL4, xv, lower["VSS"], PAD_M4)
+    square(top, VIA4, xv, lower["VSS"], VIA)
+
+    # flash feed row left of the flash stubs
+    finp, finn = labels[("FINP", METAL5[0])], labels[("FINN", METAL5[0])]
+    lower = {"INP": finp[1] + TRACK_PITCH, "FINP": finp[1], "INN": finp[1] - TRACK_PITCH,
+             "FINN": finn[1], "VSS": finn[1] - TRACK_PITCH}
+    device_y = max(lower.values()) + boost.CHANNEL_GAP
+    specs = [("xsfp", 2.4, 8, pairs("FINP", "INP", 8), "gate_sfp"),
+             ("xsfn", 2.4, 8, pairs("FINN", "INN", 8), "gate_sfn")]
+    upper = tracks(["gate_sfp", "gate_sfn"], device_y + 0.3 + boost.CHANNEL_GAP, TRACK_PITCH)
+    x0, x1 = draw_row(canvas, specs, lower, upper, row_left, device_y)
+    for net in ["INP", "INN", "VSS"] + list(upper):
+        wiring.hline(net, (lower | upper)[net], bus_x[net], x0)
+        wiring.via3(bus_x[net], (lower | upper)[net])
+        taps[net].append((lower | upper)[net])
+    wiring.hline("FINP", finp[1], x1, finp[0])
+    finn_track = [b for b in field_m3 if b[0][1] < finn[1] < b[1][1]]
+    wiring.hline("FINN", finn[1], x1, min(b[0][0] for b in finn_track) + 0.5)
+
+    # flash top-plate switches under their groups
+    row_y = min(b[1] for n, b in wiring.lines[METAL3]) - 4.5
+    long_lower = {"VSS": row_y - 1.2, "VCMI": row_y - 1.2 - TRUNK_PITCH}
+    long_upper = {"gate_tp": row_y + 1.2 + 1.2, "gate_tn": row_y + 1.2 + 1.2 + TRUNK_PITCH}
+    right_end = row_left
+    for k, array in enumerate(groups, start=1):
+        lower = dict(long_lower)
+        lower[f"TP{k}"] = long_lower["VCMI"] - TRACK_PITCH - 0.1
+        lower[f"TN{k}"] = lower[f"TP{k}"] - TRACK_PITCH
+        specs = [(f"xtp{k}", 1.2, 1, [f"TP{k}", "VCMI"], "gate_tp"),
+                 (f"xtn{k}", 1.2, 1, [f"TN{k}", "VCMI"], "gate_tn")]
+        xr = (array.left + array.right) / 2 - 4.0
+        x0, x1 = draw_row(canvas, specs, lower, long_upper, xr, row_y)
+        right_end = x1
+        for net in (f"TP{k}", f"TN{k}"):
+            xt, yt = labels[(net, TM1[0])]
+            plate_tap(top, wiring, net, xt, yt, lower[net], field_m5)
+            wiring.hline(net, lower[net], xt, (x0 + x1) / 2)
+    for net, y in list(long_lower.items()) + list(long_upper.items()):
+        wiring.hline(net, y, bus_x[net], right_end, width=TRUNK)
+        wiring.via3(bus_x[net], y)
+        taps[net].append(y)
+
+    # phi1e inverter above the MDAC switch row
+    inv_x, inv_y = row_left + 2.0, mdac_top + 4.0
+    top.add(gdstk.Reference(inverter, (inv_x, inv_y)))
+    # net          pin x  pin y  line y, in the kit cell
+    pins = {"PHI1E":   (1.24,  1.71,  5.0),
+            "phi1e_n": (2.39,  1.70,  5.6),
+            "VDD":     (0.30,  3.78,  6.2),
+            "VSS":     (0.60,  0.00, -1.6)}
+    for net, (px, py, line) in pins.items():
+        x, y_pin, y_line = inv_x + px, inv_y + py, inv_y + line
+        square(top, VIA1, x, y_pin, VIA)
+        square(top, METAL1, x, y_pin, 0.29)
+        drop(top, x, y_pin, y_line)
+        wiring.hline(net, y_line, bus_x[net], x)
+        wiring.via3(bus_x[net], y_line)
+        taps[net].append(y_line)
+
+    # vertical buses
+    # The bootstraps reach one column and the switch rows a second, so their
+    # Metal3 lines never meet. Ties above the cell join the two columns.
+    tie_y = max(max(ys) for ys in list(taps.values()) + list(boost_taps.values()) if ys) + 2.0
+    for i, net in enumerate(bus_nets):
+        y_tie = tie_y + TRACK_PITCH * i
+        # phi1e_n joins its bootstrap column halfway between the two clock
+        # taps, so the branches to both top-plate bootstraps are equal
+        if net == "phi1e_n":
+            y_tie = snap(sum(boost_taps[net]) / len(boost_taps[net]))
+        width = TRUNK if net.startswith("gate_t") else WIRE
+        if not taps[net]:
+            wiring.vline(net, boost_x[net], min(boost_taps[net]), max(boost_taps[net]))
+            bus_x[net] = boost_x[net]
+            continue
+        for x, ys in ((bus_x[net], taps[net]), (boost_x[net], boost_taps[net])):
+            wiring.vline(net, x, min(ys + [y_tie]), max(ys + [y_tie]), width=width)
+            wiring.via3(x, y_tie)
+        wiring.hline(net, y_tie, boost_x[net], bus_x[net])
+
+    # port labels
+    for net in ["VSS", "VDD", "PHI1", "PHI1B", "PHI1E", "INP", "INN", "VCMI"]:
+        y_label = tie_y if taps[net] else max(boost_taps[net])
+        top.add(gdstk.Label(net, (bus_x[net], y_label), layer=METAL4[0], texttype=TEXT))
+
+    wiring.check()
+    library.write_gds(gds)
+    return top
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sampler.gds"
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    cell = build(target)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print("sampler %.2f x %.2f um" % (x1 - x0, y1 - y0))

@@ -49,8 +49,9 @@ says that it is still open.
      - serious
      - Both networks' PHI1E top-plate switches and the PHI1E tree are in the
        sampler cell, ratioed 15 to 1 a comparator.
-     - sine bench aperture_mv. Met on the schematic, the sampler is not
-       drawn yet (open).
+     - sine bench aperture_mv. Met on the schematic. The first drawn
+       sampler holds both networks' switches and the PHI1E tree, but it is
+       not yet in the check (open).
    * - R4
      - At ss_cold an NMOS top-plate switch at VCMI with its gate at VDD has
        0.38 V of drive, a 6 ns time constant, unratioed against the flash.

@@ -17,23 +17,11 @@ PDK_ROOT    = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELL_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 STDCELL_GDS = os.path.join(STDCELL_DIR, "gds", "sg13g2_stdcell.gds")
 
-# layer, datatype
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-METAL2  = (10, 0)
-PSD     = (14, 0)
-VIA1    = (19, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-VIA3    = (49, 0)
-METAL4  = (50, 0)
-VIA4    = (66, 0)
-METAL5  = (67, 0)
-TOPVIA1 = (125, 0)
-TM1     = (126, 0)
-TEXT    = 25
+# layers of the bootstrap drawing
+from boost import (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2,     # noqa: E402
+                   METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1)
+TM1  = boost.TOPMETAL1
+TEXT = 25
 
 # drawing values, um
 VIA         = 0.19

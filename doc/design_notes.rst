@@ -284,7 +284,11 @@ options, outside the check.
        3e-4 (130 against 180 s a run), with a held-input residue noise of
        0.83 uV rms at tt and 0.60 uV at ss_cold, and comparator trips
        within 0.03 mV of gear's in sample 1. It stopped in 1 of the 20
-       comparator runs at tt (sample 20, at 1.75 us).
+       comparator runs at tt (sample 20, at 1.75 us). It ran the sine and
+       ramp decks at tt and ss_hot to their end, 128 cycles each, in 654 to
+       683 s with four runs on eight cores. Their runs at ss_cold and
+       ff_cold were stopped by hand unfinished, to leave the machine to a
+       clean-clone check.
      - Not taken. A stop voids the check, and at one stop in about 30 runs
        a clean-clone check of some 50 transient runs would fail about every
        second time. The PSRR read from the two settings agreed within
@@ -404,7 +408,7 @@ the pending list with its figures. The plan's noise budget for the OTA
 is 112 uV at tt now that the loop includes the amplify-phase switches and
 the back end's sampling switches, against 103 uV without them. The check
 keeps gear integration at reltol 3e-4, the only setting that has run every
-stage bench without a time-step stop, and its cost follows the machine: 248
+stage bench without a time-step stop, and its cost follows the machine: 239
 CPU-minutes in the latest clean-clone check and 462 and 601 in two earlier
 ones. The first drawn sampler misses settling_error on its extraction
 (Section 1), so it is not yet in the check.

@@ -368,13 +368,14 @@ Every bench but overstress meets its row at every crossing. The overstress
 misses are the open failure of Section 1, and its operating-point failures
 with the bcs and wcs passives are listed with it on the pending list.
 
-The failures of the first drawn sampler are given in the following table.
-The cell is drawn by layout/sampler.py, with the capacitor field in
-layout/capacitor_field.py and the bootstraps in layout/boost.py. It has no
-DRC error in the kit's KLayout deck (density rules left to chip level), and
-`signoff extract` matched it to the schematic with the estimated loads taken
-out. The figures are the sums of the extracted capacitances on each net,
-read from that netlist by hand.
+The failures of the drawn sampler are given in the following table. The
+cell is drawn by layout/sampler.py, with the capacitor field in
+layout/capacitor_field.py and the bootstraps in layout/boost.py. Each
+floorplan below had no violation in the kit's KLayout DRC deck (density rules
+left to chip level), and `signoff extract` matched it to the schematic with
+the estimated loads taken out. The capacitances are the sums of the extracted
+capacitances on each net, and the runs on the extraction were made by hand in
+a copy of the project whose sampler has a layout key.
 
 .. list-table::
    :header-rows: 1
@@ -382,21 +383,30 @@ read from that netlist by hand.
 
    * - Failure and cause
      - Fix
-   * - The cell is 619 x 121 um, with the six flash groups in one 463 um
-       row. FINP and FINN carry 310 fF each against 27 fF estimated, 156 fF
-       of it between them, because the interleaved P and N units of each
-       flash group put their Metal5 bottom plates side by side and the two
-       buses run together along the row. gate_tp and gate_tn carry 150 and
-       135 fF against 30 fF, 77 fF of it between the two trunks. TMP and
-       TMN carry 67 and 79 fF against 10 fF, and BN1 sees 15 fF to BN2.
-     - Not made yet. The next floorplan keeps P and N units in separate
-       rows of each group with a shielded gap, folds the six groups into
-       two columns beside the MDAC array, and separates the two gate trunks.
-   * - With the extraction in place of the schematic, the settling run at
-       tt read a settling error of 3.3 mV against the 0.5 mV limit, and the
-       overstress deck at tt found no operating point.
+   * - The first floorplan was 619 x 121 um, with the six flash groups in
+       one 463 um row. FINP and FINN carried 310 fF each against 27 fF
+       estimated, 156 fF of it between them, because the interleaved P and
+       N units of each flash group put their Metal5 bottom plates side by
+       side and the two buses ran together along the row. gate_tp and
+       gate_tn carried 150 and 135 fF against 30 fF, 77 fF of it between the
+       two trunks, and TMP and TMN 67 and 79 fF against 10 fF, with 12 fF
+       from BP1 to TMN. The settling run at tt on the extraction read
+       3.3 mV against the 0.5 mV limit.
+     - P and N units of each flash group in rows of their own, with the
+       FINP and FINN tracks on opposite sides, the six groups folded into
+       two tiers of three around one band of top-plate switches, VSS lines
+       between the gate trunks and between TMP and TMN, and the MDAC switch
+       row beside its array. The cell is 380 x 132 um. FINP and FINN carry
+       172 and 167 fF (5 fF between them), gate_tp and gate_tn 97 and
+       101 fF (under 1 fF between them), TMP and TMN 49 and 43 fF, and
+       BP1 to TMN under 2 fF. The settling run at tt on the extraction
+       reads 0.079 mV.
+   * - The overstress deck at tt finds no operating point on the extraction
+       of either floorplan, where the schematic converges.
      - None yet. The sampler has no layout key in the check, so every bench
-       still simulates the schematic with its estimated loads.
+       still simulates the schematic with its estimated loads, and the
+       plate and gate-net capacitances are still 3 to 9 times the
+       estimates.
 
 2. Open failures
 ================
@@ -410,5 +420,6 @@ the back end's sampling switches, against 103 uV without them. The check
 keeps gear integration at reltol 3e-4, the only setting that has run every
 stage bench without a time-step stop, and its cost follows the machine: 239
 CPU-minutes in the latest clean-clone check and 462 and 601 in two earlier
-ones. The first drawn sampler misses settling_error on its extraction
-(Section 1), so it is not yet in the check.
+ones. The drawn sampler is not yet in the check, because its extraction has
+run only the settling bench and stalls the overstress deck's operating point
+(Section 1).

@@ -67,9 +67,11 @@ PAD_M5        = 1.00
 TRACK_PITCH   = 1.00
 STUB_CLEAR    = 1.20       # stub pads to the dummy ring
 GROUP_GAP     = 2.00
+TIER_GAP      = 10.50      # FINP track to FINP track across the switch band
 ROW_OFFSET    = 0.60       # via offset when two rows share a column
 
-CTH = [5, 3, 1, 1, 3, 5]
+CTH   = [5, 3, 1, 1, 3, 5]
+TIERS = [(1, 2, 3), (4, 5, 6)]
 
 
 # ==============================================================================
@@ -128,11 +130,15 @@ class Unit:
 # Rows sit between TopMetal1 buses whose nets alternate, so each unit reaches
 # its own top-plate bus without a crossing. Bottom plates drop to Metal4
 # under the unit and leave below the dummy ring.
+#
+# A split array holds one side per row, the P row over its bus below and the
+# N row under its bus above, so the two sides share no bus and no border.
 
 class Array:
 
-    def __init__(self, top, unit, rows, top_nets, x0, y0):
+    def __init__(self, top, unit, rows, top_nets, x0, y0, split=False):
         self.top, self.unit, self.rows, self.top_nets = top, unit, rows, top_nets
+        self.split = split
         count_r, count_c = len(rows), len(rows[0])
         spines = count_r > 1
         reach = max(unit.pitch_x, unit.pitch_y) if spines else unit.pitch_x
@@ -159,7 +165,10 @@ class Array:
             for j, (top_net, bottom_net) in enumerate(row):
                 x, y = self.xs[j], self.ys[r]
                 self.place(x, y)
-                bus = r if self.top_nets[r % 2] == top_net else r + 1
+                if self.split:
+                    bus = 0 if r == 0 else count_r
+                else:
+                    bus = r if self.top_nets[r % 2] == top_net else r + 1
                 edge = self.bus_span(bus)
                 box(self.top, TM1, x - TM1_WIDTH / 2, y, x + TM1_WIDTH / 2,
                     edge[0] if bus == r else edge[1])
@@ -181,6 +190,8 @@ class Array:
         first, last = self.xs[0] - unit.tm, self.xs[-1] + unit.tm
         for side, net in enumerate(self.top_nets):
             buses = [b for b in range(len(self.ys) + 1) if b % 2 == side]
+            if self.split:
+                buses = [0] if side == 0 else [len(self.ys)]
             join = spines and len(buses) > 1
             outer = TM1_SPACE + TM1_WIDTH
             start = first - outer if join and side == 0 else first
@@ -192,8 +203,15 @@ class Array:
             if join:
                 spine = start if side == 0 else stop - TM1_WIDTH
                 box(self.top, TM1, spine, low, spine + TM1_WIDTH, high)
-            label(self.top, TM1, net, start + TM1_WIDTH / 2 if side == 0 else stop - TM1_WIDTH / 2,
-                  sum(self.bus_span(buses[0])) / 2)
+            x = start + TM1_WIDTH / 2 if side == 0 else stop - TM1_WIDTH / 2
+            # a mirrored split array taps one column in, clear of the taps
+            # of the unmirrored array over it
+            if self.split and self.top_nets[0].startswith("TN"):
+                x = self.xs[1] if side == 0 else self.xs[-2]
+            # a single row taps both buses over its first column, toward the switches
+            if len(self.ys) == 1 and side == 1:
+                x = self.xs[0] + unit.tm - TM1_WIDTH / 2
+            label(self.top, TM1, net, x, sum(self.bus_span(buses[0])) / 2)
 
     # dummy ring on VSS
     def draw_dummies(self):
@@ -212,6 +230,9 @@ class Array:
 
     def exit_y(self):
         return self.bottom - self.unit.m5 - STUB_CLEAR
+
+    def entry_y(self):
+        return self.upper + self.unit.m5 + STUB_CLEAR
 
     def bounds(self):
         m5 = self.unit.m5
@@ -233,23 +254,21 @@ def mdac_rows():
 
 
 def flash_rows(k, n):
-    # Two rows, point symmetric, so each class has its centroid at the centre
-    # except the single odd Cth unit per side, which takes the middle column.
-    classes = {"A": ("TP%d" % k, "FINP"), "B": ("TN%d" % k, "FINN"),
-               "C": ("TP%d" % k, "HP%d" % k), "D": ("TN%d" % k, "HN%d" % k)}
+    # P row below, N row above, each mirror symmetric about the middle column,
+    # so the input and threshold units of a side share the group's axis and
+    # no FINP bottom plate borders a FINN one.
+    sides = {"P": (("TP%d" % k, "FINP"), ("TP%d" % k, "HP%d" % k)),
+             "N": (("TN%d" % k, "FINN"), ("TN%d" % k, "HN%d" % k))}
     columns = 16 + n
     middle = (columns - 1) // 2
-    lower = [None] * columns
-    lower[middle] = "C"
-    for d in range(1, middle + 1):
-        if d <= (n - 1) // 2:
-            pair = ("C", "D")
-        else:
-            pair = ("A", "B") if d % 2 else ("B", "A")
-        lower[middle - d], lower[middle + d] = pair
-    upper = lower[::-1]
-    upper[middle] = "D"
-    return [[classes[c] for c in lower], [classes[c] for c in upper]]
+    rows = []
+    for side in ("P", "N"):
+        signal, threshold = sides[side]
+        row = [signal] * columns
+        for d in range((n - 1) // 2 + 1):
+            row[middle - d] = row[middle + d] = threshold
+        rows.append(row)
+    return rows
 
 
 # ==============================================================================
@@ -265,11 +284,13 @@ def exit_direct(top, array):
 
 
 def exit_tracks(top, groups, tracks):
+    # P drops run down and N drops run up, each to its own track
     spans = {}
     for array in groups:
         for net, x, y_via in array.vias:
             y = tracks[net]
-            box(top, M4, x - WIRE / 2, y - VIA, x + WIRE / 2, y_via + VIA)
+            reach = VIA if y < y_via else -VIA
+            box(top, M4, x - WIRE / 2, y - reach, x + WIRE / 2, y_via + reach)
             square(top, VIA3, x, y, VIA)
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
@@ -302,41 +323,57 @@ def build(gds):
         units[name] = Unit(cell)
     top = library.new_cell("sampler")
 
-    # flash groups in a row
-    small, groups, x0 = units["cmim_1p24"], [], 0.0
-    for k, n in enumerate(CTH, start=1):
-        rows = flash_rows(k, n)
-        probe = Array(gdstk.Cell("probe"), small, rows, ("TP%d" % k, "TN%d" % k), 0.0, 0.0)
-        shift = x0 - probe.bounds()[0]
-        groups.append(Array(top, small, rows, ("TP%d" % k, "TN%d" % k), shift, 0.0))
-        x0 = groups[-1].bounds()[2] + GROUP_GAP
+    # flash groups in two tiers of three
+    # The lower tier is mirrored, so both FINP track sets face the switch band
+    # between the tiers and the FINN tracks take the outer edges.
+    small, half = units["cmim_1p24"], TM1_WIDTH / 2
+    tiers, y0 = [], 0.0
+    for t, ks in enumerate(TIERS):
+        mirrored = t == 0
+        groups, x0 = [], 0.0
+        for k in ks:
+            rows, nets = flash_rows(k, CTH[k - 1]), ("TP%d" % k, "TN%d" % k)
+            if mirrored:
+                rows, nets = rows[::-1], nets[::-1]
+            probe = Array(gdstk.Cell("probe"), small, rows, nets, 0.0, 0.0, split=True)
+            if t == 1 and not groups:
+                y0 = tiers[0]["band"] + TIER_GAP + TRACK_PITCH - probe.exit_y()
+            shift = x0 - probe.bounds()[0]
+            groups.append(Array(top, small, rows, nets, shift, y0, split=True))
+            x0 = groups[-1].bounds()[2] + GROUP_GAP
 
-    # dummy rings joined across the gaps
-    half = TM1_WIDTH / 2
-    for before, after in zip(groups, groups[1:]):
-        for y in (before.bottom, before.upper):
-            box(top, TM1, before.right, y - half, after.left, y + half)
-            box(top, M5, before.right, y - small.m5, after.left, y + small.m5)
+        # dummy rings joined across the gaps
+        for before, after in zip(groups, groups[1:]):
+            for y in (before.bottom, before.upper):
+                box(top, TM1, before.right, y - half, after.left, y + half)
+                box(top, M5, before.right, y - small.m5, after.left, y + small.m5)
 
-    # flash tracks and stubs
-    base = groups[0].exit_y()
-    tracks = {}
-    for k, array in enumerate(groups, start=1):
-        tracks["HP%d" % k] = base
-        tracks["HN%d" % k] = base - TRACK_PITCH
-    tracks["FINP"] = base - 2 * TRACK_PITCH
-    tracks["FINN"] = base - 3 * TRACK_PITCH
-    spans = exit_tracks(top, groups, tracks)
-    for k, array in enumerate(groups, start=1):
-        stub_track(top, "HP%d" % k, array.left, tracks["HP%d" % k], spans["HP%d" % k][0])
-        stub_track(top, "HN%d" % k, array.right, tracks["HN%d" % k], spans["HN%d" % k][1])
-    stub_track(top, "FINP", groups[0].left - 2 * PAD_M5, tracks["FINP"], spans["FINP"][0])
-    stub_track(top, "FINN", groups[-1].right + 2 * PAD_M5, tracks["FINN"], spans["FINN"][1])
+        # tracks, P side toward the band with FINP inside the threshold tracks
+        base, ceiling = groups[0].exit_y(), groups[0].entry_y()
+        p_side, n_side = (ceiling, base) if mirrored else (base, ceiling)
+        step = TRACK_PITCH if mirrored else -TRACK_PITCH
+        tracks = {"FINP": p_side, "FINN": n_side - step}
+        for k, array in zip(ks, groups):
+            tracks["HP%d" % k] = p_side + step
+            tracks["HN%d" % k] = n_side
+        spans = exit_tracks(top, groups, tracks)
+
+        # threshold stubs on the right, clear of the VSS column on the left
+        for k, array in zip(ks, groups):
+            for net in ("HP%d" % k, "HN%d" % k):
+                stub_track(top, net, array.right, tracks[net], spans[net][1])
+        stub = groups[0].left - 2 * PAD_M5
+        for net in ("FINP", "FINN"):
+            stub_track(top, net, stub, tracks[net], spans[net][0])
+        tiers.append({"groups": groups, "mirrored": mirrored, "band": p_side + step,
+                      "finp": (stub, tracks["FINP"]), "finn": (stub, tracks["FINN"])})
+    groups = tiers[0]["groups"] + tiers[1]["groups"]
 
     # MDAC above the flash row
     big = units["cmim_9p95"]
     probe = Array(gdstk.Cell("probe"), big, mdac_rows(), ("TMP", "TMN"), 0.0, 0.0)
-    lift = groups[0].bounds()[3] + GROUP_GAP + STUB_CLEAR + PAD_M5 - probe.bounds()[1]
+    roof = tiers[1]["finn"][1] + PAD_M5 / 2
+    lift = roof + GROUP_GAP + STUB_CLEAR + PAD_M5 - probe.bounds()[1]
     shift = groups[0].left - probe.left
     mdac = Array(top, big, mdac_rows(), ("TMP", "TMN"), shift, lift)
     exit_direct(top, mdac)
@@ -349,7 +386,7 @@ def build(gds):
 
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
     library.write_gds(gds)
-    return top, groups, mdac
+    return top, tiers, mdac
 
 
 if __name__ == "__main__":

@@ -29,6 +29,7 @@ WIRE        = 0.20                                  # local track width
 TRUNK       = 0.38                                  # long lines, under the 0.39 wide rule
 TRACK_PITCH = 0.50
 TRUNK_PITCH = 0.80
+MDAC_PITCH  = 0.75                                  # MDAC plate tracks, still under the dummy row
 END         = 0.15                                  # line end past a via centre
 PAD_M4      = 0.60                                  # clears the 0.144 um2 minimum area
 TV1_SIDE    = 0.42
@@ -233,8 +234,8 @@ def build(gds):
     os.makedirs(workdir, exist_ok=True)
 
     # capacitor field
-    top, groups, mdac = field.build(os.path.join(build_dir, "field.gds"))
-    field_m3 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == METAL3]
+    top, tiers, mdac = field.build(os.path.join(build_dir, "field.gds"))
+    groups = [array for tier in tiers for array in tier["groups"]]
     field_m5 = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == METAL5]
     field_m5 += [r.bounding_box() for r in top.references]
     labels = {(l.text, l.layer): l.origin for l in top.labels}
@@ -257,9 +258,38 @@ def build(gds):
     # ==========================================================================
     # Floorplan
     # ==========================================================================
-    bus_nets = ["VSS", "VDD", "PHI1", "PHI1B", "PHI1E", "phi1e_n", "INP", "INN",
-                "VCMI", "gate_smp", "gate_smn", "gate_sfp", "gate_sfn", "gate_tp", "gate_tn"]
-    bus_right = -72.0
+    # MDAC switch row sizes
+    m5 = mdac.unit.m5
+    # TMP and TMN sit next to the devices, so their drops cross no other
+    # track, with VSS between them. TMN, whose tap runs the longer way, takes
+    # the outer track away from VCMI.
+    mdac_lower = ["INP", "BP1", "BP2", "BP3", "BP4", "INN", "BN1", "BN2", "BN3", "BN4",
+                  "VCMI", "TMP", "VSS", "TMN"]
+    lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, MDAC_PITCH)
+    device_y = max(lower.values()) + boost.CHANNEL_GAP
+    specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
+    specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
+    specs += [("xtmp", 18.0, 15, pairs("TMP", "VCMI", 15), "gate_tp"),
+              ("xtmn", 18.0, 15, pairs("TMN", "VCMI", 15), "gate_tn")]
+    upper = tracks(["gate_tp", "gate_smp", "gate_smn", "gate_tn"],
+                   device_y + 1.2 + boost.CHANNEL_GAP, TRACK_PITCH)
+
+    # row widths from throwaway drawings, so the rows end beside the field
+    probe = Canvas(library, gdstk.Cell("probe"), workdir)
+    probe.switches = canvas.switches
+    x0, x1 = draw_row(probe, specs, lower, upper, 0.0, device_y)
+    mdac_left = mdac.left - m5 - 2.0 - (x1 - x0)
+    feed_specs = [("xsfp", 2.4, 8, pairs("FINP", "INP", 8), "gate_sfp"),
+                  ("xsfn", 2.4, 8, pairs("FINN", "INN", 8), "gate_sfn")]
+    nets = {net: 0.0 for net in ("FINP", "INP", "FINN", "INN", "VSS", "gate_sfp", "gate_sfn")}
+    x0, x1 = draw_row(probe, feed_specs, nets, nets, 0.0, 0.0)
+    feed_width = x1 - x0
+
+    # Supplies, clocks and VCMI part the P and N members of each pair
+    bus_nets = ["gate_tp", "VSS", "gate_tn", "VDD", "gate_smp", "gate_sfp",
+                "PHI1", "PHI1B", "PHI1E", "phi1e_n", "INP", "VCMI", "INN", "gate_smn", "gate_sfn"]
+    # buses as close to the field as the MDAC and feed rows allow
+    bus_right = min(mdac_left, mdac.left - 8.0 - feed_width) - 3.0
     bus_x = {net: bus_right - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
     boost_x = {net: min(bus_x.values()) - 2.0 - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
     boost_right = min(boost_x.values()) - 3.0
@@ -289,19 +319,8 @@ def build(gds):
         y += cy0 - 3.0
 
     # MDAC switch row under the MDAC dummy row
-    m5 = mdac.unit.m5
     row_left = bus_right + 3.0
-    mdac_lower = ["VSS", "VCMI", "INP", "INN", "TMP", "TMN",
-                  "BP1", "BP2", "BP3", "BP4", "BN1", "BN2", "BN3", "BN4"]
-    lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, TRACK_PITCH)
-    device_y = max(lower.values()) + boost.CHANNEL_GAP
-    specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
-    specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
-    specs += [("xtmp", 18.0, 15, pairs("TMP", "VCMI", 15), "gate_tp"),
-              ("xtmn", 18.0, 15, pairs("TMN", "VCMI", 15), "gate_tn")]
-    upper = tracks(["gate_smp", "gate_smn", "gate_tp", "gate_tn"],
-                   device_y + 1.2 + boost.CHANNEL_GAP, TRACK_PITCH)
-    x0, x1 = draw_row(canvas, specs, lower, upper, row_left, device_y)
+    x0, x1 = draw_row(canvas, specs, lower, upper, mdac_left, device_y)
     mdac_top = max(upper.values())
     if x1 > mdac.left - m5 - 2.0:
         raise ValueError("MDAC switch row runs into the field")
@@ -332,41 +351,66 @@ def build(gds):
     square(top, METAL4, xv, lower["VSS"], PAD_M4)
     square(top, VIA4, xv, lower["VSS"], VIA)
 
-    # flash feed row left of the flash stubs
-    finp, finn = labels[("FINP", METAL5[0])], labels[("FINN", METAL5[0])]
-    lower = {"INP": finp[1] + TRACK_PITCH, "FINP": finp[1], "INN": finp[1] - TRACK_PITCH,
-             "FINN": finn[1], "VSS": finn[1] - TRACK_PITCH}
+    # flash feed row level with the lower FINN track
+    finp_low, finp_high = tiers[0]["finp"], tiers[1]["finp"]
+    finn_low, finn_high = tiers[0]["finn"], tiers[1]["finn"]
+    y = finn_low[1]
+    lower = {"FINN": y, "INN": y + TRACK_PITCH, "VSS": y + 2 * TRACK_PITCH,
+             "INP": y + 3 * TRACK_PITCH, "FINP": y + 4 * TRACK_PITCH}
     device_y = max(lower.values()) + boost.CHANNEL_GAP
-    specs = [("xsfp", 2.4, 8, pairs("FINP", "INP", 8), "gate_sfp"),
-             ("xsfn", 2.4, 8, pairs("FINN", "INN", 8), "gate_sfn")]
+    specs = feed_specs
     upper = tracks(["gate_sfp", "gate_sfn"], device_y + 0.3 + boost.CHANNEL_GAP, TRACK_PITCH)
     x0, x1 = draw_row(canvas, specs, lower, upper, row_left, device_y)
     for net in ["INP", "INN", "VSS"] + list(upper):
         wiring.hline(net, (lower | upper)[net], bus_x[net], x0)
         wiring.via3(bus_x[net], (lower | upper)[net])
         taps[net].append((lower | upper)[net])
-    wiring.hline("FINP", finp[1], x1, finp[0])
-    finn_track = [b for b in field_m3 if b[0][1] < finn[1] < b[1][1]]
-    wiring.hline("FINN", finn[1], x1, min(b[0][0] for b in finn_track) + 0.5)
 
-    # flash top-plate switches under their groups
-    row_y = min(b[1] for n, b in wiring.lines[METAL3]) - 4.5
+    # FINP up to both tiers
+    x_finp = finp_low[0] - 1.5
+    wiring.hline("FINP", lower["FINP"], x1, x_finp)
+    wiring.vline("FINP", x_finp, lower["FINP"], finp_high[1])
+    for y_stub in (lower["FINP"], finp_low[1], finp_high[1]):
+        wiring.via3(x_finp, y_stub)
+    for _, y_stub in (finp_low, finp_high):
+        wiring.hline("FINP", y_stub, x_finp, finp_low[0])
+
+    # FINN along the outer edges
+    x_finn = finn_low[0] - 4.0
+    wiring.hline("FINN", y, x1, finn_low[0])
+    wiring.jog("FINN", x_finn, y, finn_high[1])
+    wiring.hline("FINN", finn_high[1], x_finn, finn_high[0])
+
+    # flash top-plate switches in the band between the tiers
+    # Lower-tier and upper-tier groups overlap in x, so each tier has its own
+    # pair of top-plate tracks and its switch rows are kept apart in x.
+    row_y = tiers[0]["band"] + 5.0
     long_lower = {"VSS": row_y - 1.2, "VCMI": row_y - 1.2 - TRUNK_PITCH}
-    long_upper = {"gate_tp": row_y + 1.2 + 1.2, "gate_tn": row_y + 1.2 + 1.2 + TRUNK_PITCH}
-    right_end = row_left
-    for k, array in enumerate(groups, start=1):
-        lower = dict(long_lower)
-        lower[f"TP{k}"] = long_lower["VCMI"] - TRACK_PITCH - 0.1
-        lower[f"TN{k}"] = lower[f"TP{k}"] - TRACK_PITCH
-        specs = [(f"xtp{k}", 1.2, 1, [f"TP{k}", "VCMI"], "gate_tp"),
-                 (f"xtn{k}", 1.2, 1, [f"TN{k}", "VCMI"], "gate_tn")]
-        xr = (array.left + array.right) / 2 - 4.0
-        x0, x1 = draw_row(canvas, specs, lower, long_upper, xr, row_y)
-        right_end = x1
-        for net in (f"TP{k}", f"TN{k}"):
-            xt, yt = labels[(net, TM1[0])]
-            plate_tap(top, wiring, net, xt, yt, lower[net], field_m5)
-            wiring.hline(net, lower[net], xt, (x0 + x1) / 2)
+    slots = [long_lower["VCMI"] - TRACK_PITCH - 0.1 - TRACK_PITCH * i for i in range(4)]
+    # a VSS line shields gate_tp from gate_tn along the whole row
+    long_upper = {"gate_tp": row_y + 1.2 + 1.2,
+                  "VSS":     row_y + 1.2 + 1.2 + TRUNK_PITCH,
+                  "gate_tn": row_y + 1.2 + 1.2 + 2 * TRUNK_PITCH}
+    right_end, rows, width = row_left, [], 0.0
+    for t, tier in enumerate(tiers):
+        for array in tier["groups"]:
+            k = groups.index(array) + 1
+            lower = dict(long_lower)
+            lower[f"TP{k}"], lower[f"TN{k}"] = slots[2 * t], slots[2 * t + 1]
+            specs = [(f"xtp{k}", 1.2, 1, [f"TP{k}", "VCMI"], "gate_tp"),
+                     (f"xtn{k}", 1.2, 1, [f"TN{k}", "VCMI"], "gate_tn")]
+            xr = (array.left + array.right - width) / 2
+            for a, b in sorted(rows):
+                if xr < b + 2.0 and xr + width > a - 2.0:
+                    xr = b + 2.0
+            x0, x1 = draw_row(canvas, specs, lower, long_upper, xr, row_y)
+            rows.append((x0, x1))
+            width = x1 - x0
+            right_end = max(right_end, x1)
+            for net in (f"TP{k}", f"TN{k}"):
+                xt, yt = labels[(net, TM1[0])]
+                plate_tap(top, wiring, net, xt, yt, lower[net], field_m5)
+                wiring.hline(net, lower[net], xt, (x0 + x1) / 2)
     for net, y in list(long_lower.items()) + list(long_upper.items()):
         wiring.hline(net, y, bus_x[net], right_end, width=TRUNK)
         wiring.via3(bus_x[net], y)

@@ -277,19 +277,23 @@ def recovery(arguments):
     emit("cycles", cycles)
 
 
-def comparator(arguments):
-    path = run_file("trips.csv")
+def columns(name, *headers):
+    """Columns of a CSV file that the deck wrote, as floats."""
+    path = run_file(name)
     if not path.is_file():
-        raise BenchError("trips.csv is missing")
+        raise BenchError(f"{name} is missing")
     with path.open() as handle:
         rows = list(csv.DictReader(handle))
+    try:
+        return rows, [np.array([float(row[header]) for row in rows]) for header in headers]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{name} is garbled: {error}") from error
+
+
+def comparator(arguments):
+    rows, (thresholds, trips) = columns("trips.csv", "threshold_mv", "trip_mv")
     if len(rows) != 6:
         raise BenchError(f"trips.csv holds {len(rows)} comparators, not 6")
-    try:
-        thresholds = np.array([float(row["threshold_mv"]) for row in rows])
-        trips = np.array([float(row["trip_mv"]) for row in rows])
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"trips.csv is garbled: {error}") from error
     if not np.all(np.isfinite(trips)):
         raise BenchError("trips.csv holds a trip that is not a number")
     offsets = trips - thresholds
@@ -298,18 +302,9 @@ def comparator(arguments):
     emit("offset_mv", abs(measure.largest_magnitude(offsets)))
 
     # top plates of comparator 6 at its trip point, before PHIC
-    path = run_file("plates.csv")
-    if not path.is_file():
-        raise BenchError("plates.csv is missing")
-    with path.open() as handle:
-        rows = list(csv.DictReader(handle))
-    try:
-        before = [float(row["before_phic_ps"]) for row in rows]
-        plates = [float(row["top_plates_mv"]) for row in rows]
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"plates.csv is garbled: {error}") from error
-    if before != [150.0, 100.0, 50.0]:
-        raise BenchError(f"plates.csv holds readings at {before} ps before PHIC, not 150, 100 and 50")
+    _, (before, plates) = columns("plates.csv", "before_phic_ps", "top_plates_mv")
+    if list(before) != [150.0, 100.0, 50.0]:
+        raise BenchError(f"plates.csv holds readings at {list(before)} ps before PHIC, not 150, 100 and 50")
     try:
         emit("plate_error_mv", measure.settle_remainder(plates))
     except measure.MeasureError as error:

@@ -63,7 +63,7 @@ make sim      # the stage converting the -1 dBFS 4.9 MHz sine at tt, figures and
 make check    # pytest and signoff run on each configuration in signoff/
 ```
 
-`make sim` takes 16 to 33 minutes of one core, by the machine's speed. `.ci/run` installs make where it is missing, checks that ngspice, klayout and signoff are there, runs `make check` (whose deps target installs numpy, pytest, matplotlib and gdstk) and prints signoff/pending.
+`make sim` takes 16 to 33 minutes of one core, by the machine's speed. `.ci/run` installs make, ngspice and klayout from Debian where they are missing, checks that signoff is there, runs `make check` (whose deps target installs numpy, pytest, matplotlib and gdstk) and prints signoff/pending.
 
 `make crossings` runs the shortest bench of each block (ota, overstress, settling, recovery and comparator, each with its nominal sample and two mismatch seeds) at the crossings of the specification's ranges, outside the check: slow and cold, fast and hot at 1.08 V, and each process against the opposite passives (crossings/bidfront.toml).
 

@@ -153,6 +153,15 @@ The failures of the comparator are given in the following table.
        6 mV off when the latch fired.
      - PHIC comes from a later tap and rises 1.0 ns after PHI1 falls at tt
        (1.3 ns at ss_cold), and PHI2 waits on a longer last tap.
+   * - The plate-settling readings of the comparator bench, first taken
+       120, 70 and 20 ps before the PHIC midpoint, read 0.19 mV at ss_cold
+       (nominal sample, comparator deck by hand): the readings at 120 and
+       70 ps agreed within 1 uV and the one at 20 ps held the kick of the
+       latch tail, which starts to conduct before the midpoint of the slow
+       PHIC edge.
+     - Readings at 150, 100 and 50 ps, which give 0.051 mV at ss_cold in the
+       check. The 50 ps reading still holds a little of the kick there, so
+       the figure errs high.
 
 The failures of the clock generator are given in the following table.
 
@@ -401,6 +410,17 @@ a copy of the project whose sampler has a layout key.
        101 fF (under 1 fF between them), TMP and TMN 49 and 43 fF, and
        BP1 to TMN under 2 fF. The settling run at tt on the extraction
        reads 0.079 mV.
+   * - While the floorplans were drawn, the kit's KLayout DRC deck flagged
+       the 1.24 um cmim PCell itself (its TopMetal1 plate is 1.26 um wide
+       against TM1.a's 1.64 um), nmos rows more than 20 um from a substrate
+       tap (LU.b), short Metal4 stubs under the minimum area (M4.d) and a
+       TopVia1 placed off grid (TV1.a). In the second floorplan the HP1 and
+       HP4 stubs shorted to the VSS column, which DRC passed and only the
+       extraction match caught.
+     - A 1.64 um TopMetal1 square over every small unit, a substrate tap
+       every 10 um of a row, longer Metal4 pads, via centres snapped to the
+       grid, and the HP and HN stubs moved to the right-hand end of each
+       group.
    * - The overstress deck at tt finds no operating point on the extraction
        of either floorplan, where the schematic converges.
      - None yet. The sampler has no layout key in the check, so every bench

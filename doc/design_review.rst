@@ -206,8 +206,9 @@ that shows it are given in the following table.
      - the README's CPU table from the check itself. Open: the latest
        clean-clone check took 236 CPU-minutes and 33 minutes on 8 cores,
        inside the plan's 300 and 45, but two earlier ones of the same
-       circuits took 462 and 601, with every run about twice as long, so
-       the budget holds only on a machine as fast as the latest.
+       circuits (commits 0f5556e and d8e53a4) took 462 and 601, with every
+       run about twice as long, so the budget holds only on a machine as
+       fast as the latest.
    * - F4
      - Two bootstrap devices saw 1.45 V at ff_cold.
      - serious

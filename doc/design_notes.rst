@@ -438,7 +438,7 @@ the pending list with its figures. The plan's noise budget for the OTA
 is 112 uV at tt now that the loop includes the amplify-phase switches and
 the back end's sampling switches, against 103 uV without them. The check
 keeps gear integration at reltol 3e-4, the only setting that has run every
-stage bench without a time-step stop, and its cost follows the machine: 236
+stage bench without a time-step stop, and its cost follows the machine: 222
 CPU-minutes in the latest clean-clone check and 462 and 601 in two earlier
 ones. The drawn sampler is not yet in the check, because its extraction has
 run only the settling bench and stalls the overstress deck's operating point

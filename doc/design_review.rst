@@ -204,7 +204,7 @@ that shows it are given in the following table.
        moved by at most 0.8 uV rms from cycle to cycle at tt and ss_cold
        under that setting.
      - the README's CPU table from the check itself. Open: the latest
-       clean-clone check took 236 CPU-minutes and 33 minutes on 8 cores,
+       clean-clone check took 222 CPU-minutes and 30 minutes on 8 cores,
        inside the plan's 300 and 45, but two earlier ones of the same
        circuits (commits 0f5556e and d8e53a4) took 462 and 601, with every
        run about twice as long, so the budget holds only on a machine as

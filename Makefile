@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test gds signoff crossings tables clean
+.PHONY: deps sim check test gds extraction signoff crossings tables clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -18,7 +18,7 @@ deps:
 # ------------------------------------------------------------------------------
 # Main job: the stage converting the -1 dBFS 4.9 MHz sine at tt
 # ------------------------------------------------------------------------------
-sim: deps
+sim: deps extraction
 	@echo "sim: one sine run at tt, 16 to 33 minutes of one core by the machine's speed"
 	$(SIGNOFF) sim signoff/bidfront.toml sine --corner tt
 	$(PYTHON) -m bidfront.plot $(SINE)/bench.raw build/plots/sine_tt.png
@@ -26,16 +26,23 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: deps test gds signoff
+check: deps test extraction signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
-# Drawn sampler, first cut, built here and never committed
+# Drawn sampler, built here and never committed
 # ------------------------------------------------------------------------------
 gds: deps
 	$(PYTHON) layout/sampler.py build/gds/sampler.gds
+
+# Magic's extraction with the fingers joined, which every bench simulates.
+# The empty merged entry lets signoff extract run before the joined netlist
+# that the configuration names exists.
+extraction: gds
+	$(SIGNOFF) extract -D merged= signoff/bidfront.toml sampler
+	$(PYTHON) layout/merge.py build/extracted/sampler.spice build/extracted/sampler_merged.spice
 
 doc/sampler_layout.png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \

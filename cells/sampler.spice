@@ -17,8 +17,6 @@
 .subckt sampler_boost IN GATE CLK CLKB VDD VSS side=12.6u wpass=2u wdis=1u wclamp=0.5u
 
 xboost       boost  bottom  cap_cmim  w={side}  l={side}
-cplate       bottom VSS     {0.05*1.5e-3*(side*1e6)*(side*1e6)*1e-12}   $ estimated plate parasitic, 5 %
-cwell        boost  VSS     3f                                          $ estimated n-well load
 
 xcharge_bot  bottom CLKB    VSS     VSS     sg13_lv_nmos  w=1u       l=0.13u  ng=1   $ 0.2 pF to VSS in 49 ns, any size
 xcharge_top  VDD    GATE    boost   boost   sg13_lv_pmos  w=1u       l=0.13u  ng=1   $ refills the boost charge lost to GATE
@@ -202,77 +200,5 @@ xcthn6_2  TN6  HN6  cap_cmim  w=1.24u  l=1.24u
 xcthn6_3  TN6  HN6  cap_cmim  w=1.24u  l=1.24u
 xcthn6_4  TN6  HN6  cap_cmim  w=1.24u  l=1.24u
 xcthn6_5  TN6  HN6  cap_cmim  w=1.24u  l=1.24u
-
-* ------------------------------------------------------------------------------
-* Estimated parasitics
-* ------------------------------------------------------------------------------
-cpar_bp1   BP1   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bp2   BP2   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bp3   BP3   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bp4   BP4   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bn1   BN1   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bn2   BN2   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bn3   BN3   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_bn4   BN4   VSS  7.5f    $ estimated plate parasitic, 5 % of Cu
-cpar_finp  FINP  VSS  12f     $ estimated plate parasitic, 5 % of 6 Cin
-cpar_finn  FINN  VSS  12f     $ estimated plate parasitic, 5 % of 6 Cin
-cpar_hp1   HP1   VSS  0.625f  $ estimated plate parasitic, 5 % of Cth
-cpar_hp2   HP2   VSS  0.375f  $ estimated plate parasitic, 5 % of Cth
-cpar_hp3   HP3   VSS  0.125f  $ estimated plate parasitic, 5 % of Cth
-cpar_hp4   HP4   VSS  0.125f  $ estimated plate parasitic, 5 % of Cth
-cpar_hp5   HP5   VSS  0.375f  $ estimated plate parasitic, 5 % of Cth
-cpar_hp6   HP6   VSS  0.625f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn1   HN1   VSS  0.625f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn2   HN2   VSS  0.375f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn3   HN3   VSS  0.125f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn4   HN4   VSS  0.125f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn5   HN5   VSS  0.375f  $ estimated plate parasitic, 5 % of Cth
-cpar_hn6   HN6   VSS  0.625f  $ estimated plate parasitic, 5 % of Cth
-
-cwire_inp   INP      VSS  30f   $ estimated wire load, input bus over both arrays
-cwire_inn   INN      VSS  30f   $ estimated wire load, input bus over both arrays
-cwire_bp1   BP1      VSS  3f    $ estimated wire load
-cwire_bp2   BP2      VSS  3f    $ estimated wire load
-cwire_bp3   BP3      VSS  3f    $ estimated wire load
-cwire_bp4   BP4      VSS  3f    $ estimated wire load
-cwire_bn1   BN1      VSS  3f    $ estimated wire load
-cwire_bn2   BN2      VSS  3f    $ estimated wire load
-cwire_bn3   BN3      VSS  3f    $ estimated wire load
-cwire_bn4   BN4      VSS  3f    $ estimated wire load
-cwire_tmp   TMP      VSS  10f   $ estimated wire load
-cwire_tmn   TMN      VSS  10f   $ estimated wire load
-cwire_finp  FINP     VSS  15f   $ estimated wire load, bus to six Cin
-cwire_finn  FINN     VSS  15f   $ estimated wire load, bus to six Cin
-cwire_tp1   TP1      VSS  3f    $ estimated wire load
-cwire_tp2   TP2      VSS  3f    $ estimated wire load
-cwire_tp3   TP3      VSS  3f    $ estimated wire load
-cwire_tp4   TP4      VSS  3f    $ estimated wire load
-cwire_tp5   TP5      VSS  3f    $ estimated wire load
-cwire_tp6   TP6      VSS  3f    $ estimated wire load
-cwire_tn1   TN1      VSS  3f    $ estimated wire load
-cwire_tn2   TN2      VSS  3f    $ estimated wire load
-cwire_tn3   TN3      VSS  3f    $ estimated wire load
-cwire_tn4   TN4      VSS  3f    $ estimated wire load
-cwire_tn5   TN5      VSS  3f    $ estimated wire load
-cwire_tn6   TN6      VSS  3f    $ estimated wire load
-cwire_hp1   HP1      VSS  2f    $ estimated wire load
-cwire_hp2   HP2      VSS  2f    $ estimated wire load
-cwire_hp3   HP3      VSS  2f    $ estimated wire load
-cwire_hp4   HP4      VSS  2f    $ estimated wire load
-cwire_hp5   HP5      VSS  2f    $ estimated wire load
-cwire_hp6   HP6      VSS  2f    $ estimated wire load
-cwire_hn1   HN1      VSS  2f    $ estimated wire load
-cwire_hn2   HN2      VSS  2f    $ estimated wire load
-cwire_hn3   HN3      VSS  2f    $ estimated wire load
-cwire_hn4   HN4      VSS  2f    $ estimated wire load
-cwire_hn5   HN5      VSS  2f    $ estimated wire load
-cwire_hn6   HN6      VSS  2f    $ estimated wire load
-cwire_gsmp  gate_smp VSS  5f    $ estimated wire load
-cwire_gsmn  gate_smn VSS  5f    $ estimated wire load
-cwire_gsfp  gate_sfp VSS  3f    $ estimated wire load
-cwire_gsfn  gate_sfn VSS  3f    $ estimated wire load
-cwire_gtp   gate_tp  VSS  30f   $ estimated wire load, gate net over the flash array
-cwire_gtn   gate_tn  VSS  30f   $ estimated wire load, gate net over the flash array
-cwire_tree  phi1e_n  VSS  10f   $ estimated wire load, two matched branches
 
 .ends sampler

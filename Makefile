@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test gds extraction signoff crossings tables clean
+.PHONY: deps sim check test gds extraction signoff crossings slope tables clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -72,6 +72,11 @@ crossings:
 	$(SIGNOFF) sim crossings/bidfront.toml $(SHORT) --corner ss_bcs,ff_wcs --samples 2 \
 	    --out build/crossings/passives > build/crossings/passives.txt 2>&1 || status=1; \
 	cat build/crossings/*.txt; exit $$status
+
+# Residue error of an input slewing at the tone's peak slope in the amplify
+# phase, one run at tt
+slope: deps extraction
+	$(SIGNOFF) sim crossings/bidfront.toml slope --corner tt
 
 # ------------------------------------------------------------------------------
 # Sizing tables, slow sweeps kept out of the check

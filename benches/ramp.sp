@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Ramp from cycle 28 to the end of cycle 127
 * ------------------------------------------------------------------------------
-vramp   ramp   held   pwl(0 0 2800n 0 2800.1n -0.475 12800n 0.475)
+vramp   ramp   held   pwl(0 0 2815n 0 2815.1n -0.475 12815n 0.475)
 rramp   ramp   vin    1m
 
 .control

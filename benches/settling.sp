@@ -52,9 +52,9 @@ xdc1    fc1    fc1s   vdd 0  bench_logic
 xdc0    fc0    fc0s   vdd 0  bench_logic
 
 * ------------------------------------------------------------------------------
-* Held input through the 200 ohm driver
+* Held input through the 200 ohm driver, moved in track after the PHI2E fall
 * ------------------------------------------------------------------------------
-vin     vin    0      pwl(0 0.1225 810n 0.1225 810.1n 0.0025)
+vin     vin    0      pwl(0 0.1225 865n 0.1225 865.1n 0.0025)
 binp    inps   0      v = {vcm} + v(vin)/2
 binn    inns   0      v = {vcm} - v(vin)/2
 rinp    inps   inp    200

@@ -4,8 +4,12 @@
 * Cycle n starts with the CLK rise at 10 + 100 n ns. Cycles 0 to 3 warm up at
 * the first forced condition, cycles 4 to 27 hold threshold j = 1 to 6 and
 * force codes j - 1 and j for two cycles each. The override changes 0.3 ns
-* after each CLK rise, the held input at the start of each cycle.
-.param period=100n first=2800n
+* after each CLK rise.
+* The held input moves 5 ns after the CLK rise that ends its last forced
+* cycle, after the PHI2E fall at every corner, because the input trunks
+* couple to the MDAC bottom plates and an input that moves in the amplify
+* phase moves the residue that the back end takes.
+.param period=100n first=2815n
 
 * ------------------------------------------------------------------------------
 * Clock and back-end reset
@@ -31,9 +35,9 @@ xdc0    fc0    fc0s   vdd 0  bench_logic
 * ------------------------------------------------------------------------------
 * Held thresholds, -312.5 to +312.5 mV, four cycles each
 * ------------------------------------------------------------------------------
-vheld   held   0      pwl(0 -0.3125 800n -0.3125 800.1n -0.1875 1200n -0.1875 1200.1n -0.0625
-+                         1600n -0.0625 1600.1n 0.0625 2000n 0.0625 2000.1n 0.1875
-+                         2400n 0.1875 2400.1n 0.3125 2800n 0.3125 2800.1n 0)
+vheld   held   0      pwl(0 -0.3125 815n -0.3125 815.1n -0.1875 1215n -0.1875 1215.1n -0.0625
++                         1615n -0.0625 1615.1n 0.0625 2015n 0.0625 2015.1n 0.1875
++                         2415n 0.1875 2415.1n 0.3125 2815n 0.3125 2815.1n 0)
 
 * ------------------------------------------------------------------------------
 * Column signal through the 200 ohm driver

@@ -1,6 +1,6 @@
 * startup  stage from zero supply to settled residue
 * ==============================================================================
-* startup.sp  1 us supply ramp from zero, then 40 cycles
+* startup.sp  1 us supply ramp from zero, then 16 cycles
 * ==============================================================================
 .include benches/fixture.spice
 .option num_threads=1
@@ -50,7 +50,7 @@ xbe     resp resn phi2e holdp holdn cm reset vdd 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(resp) v(resn)
-tran 1n 5025n uic
+tran 1n 2625n uic
 write bench.raw
 .endc
 .end

@@ -19,9 +19,10 @@ HOLD_READ     = 5e-9        # back-end hold read after the PHI2E fall, s
 SAMPLE_LEAD   = 0.12e-9     # both networks read this long before PHI1 falls, s
 CIN           = 40e-15      # flash input capacitor, F
 CTH           = np.array([12.5, 7.5, 2.5, 2.5, 7.5, 12.5]) * 1e-15
-CTOP_FLASH    = 10e-15      # flash top-plate parasitic budget, F
 CSM           = 600e-15     # MDAC sampling capacitance a side, F
-CTOP_MDAC     = 60e-15      # OTA input, switch and wire on the MDAC top plate, F
+DEVICE_MDAC   = 50e-15      # OTA input pair and top-plate switch on TMP and TMN, F
+DEVICE_FLASH  = 7e-15       # comparator input and top-plate switch on each flash top plate, F
+PLATES        = ["tmp", "tmn"] + [f"t{side}{k}" for side in "pn" for k in range(1, 7)]
 SETTLE_LIMIT  = 1e-4        # two cycles of one forced code agree within, V
 BITS          = ["v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)"]
 
@@ -41,7 +42,7 @@ def emit(name, value):
 class StageRecord:
     """Per-cycle residue, code and flash readings of a stage transient."""
 
-    def __init__(self, vectors, flash=False):
+    def __init__(self, vectors, shares=None):
         self.vectors = vectors
         time = vectors["time"]
         clock = vectors["v(clk)"]
@@ -68,15 +69,16 @@ class StageRecord:
                                 for name in BITS])
         self.codes = measure.thermometer_code(bits)
         self.inputs = measure.sample(time, vectors["v(vin)"], self.clock_falls[:read_at.size])
-        if flash:
-            self.mdac_held, self.flash_held = self._held_charges(level)
+        if shares is not None:
+            self.mdac_held, self.flash_held = self._held_charges(level, shares)
 
-    def _held_charges(self, level):
+    def _held_charges(self, level, shares):
         """Charge-equivalent samples of both networks after the top plates open.
 
         The top plates float from the PHI1E fall while the bottom plates still
         track, so bottom minus (Ctotal / Csignal) times top is the value that
-        each network froze, whatever the plates have moved since.
+        each network froze, whatever the plates have moved since. shares
+        holds Ctotal / Csignal of each top plate.
         """
         time = self.vectors["time"]
         falls = measure.crossings(time, self.vectors["v(xdut.phi1)"], level, "fall")
@@ -88,16 +90,18 @@ class StageRecord:
             at.append(later[0] - SAMPLE_LEAD)
         at = np.array(at)
 
-        def differential(positive, negative):
-            return (measure.sample(time, self.vectors[positive], at)
-                    - measure.sample(time, self.vectors[negative], at))
+        def node(net):
+            return measure.sample(time, self.vectors[f"v(xdut.{net})"], at)
 
-        bottom = np.mean([differential(f"v(xdut.bp{k})", f"v(xdut.bn{k})") for k in range(1, 5)], axis=0)
-        mdac = bottom - (1 + CTOP_MDAC / CSM) * differential("v(xdut.tmp)", "v(xdut.tmn)")
-        flash_bottom = differential("v(xdut.finp)", "v(xdut.finn)")
-        flash = np.column_stack([
-            flash_bottom - (1 + (CTH[k - 1] + CTOP_FLASH) / CIN)
-            * differential(f"v(xdut.tp{k})", f"v(xdut.tn{k})") for k in range(1, 7)])
+        def mdac_side(side):
+            bottom = np.mean([node(f"b{side}{k}") for k in range(1, 5)], axis=0)
+            return bottom - shares[f"tm{side}"] * node(f"tm{side}")
+
+        def flash_side(side, k):
+            return node(f"fin{side}") - shares[f"t{side}{k}"] * node(f"t{side}{k}")
+
+        mdac = mdac_side("p") - mdac_side("n")
+        flash = np.column_stack([flash_side("p", k) - flash_side("n", k) for k in range(1, 7)])
         return mdac, flash
 
     def need(self, cycles):
@@ -122,13 +126,75 @@ def run_file(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
 
 
-def load(names, flash=False):
+def load(names, shares=None):
     try:
         vectors = read(run_file("bench.raw"), ["time", "v(clk)", "v(phi2e)", "v(holdp)", "v(holdn)", "v(vin)"]
                        + BITS + names)
     except RawError as error:
         raise BenchError(str(error)) from error
-    return StageRecord(vectors, flash)
+    return StageRecord(vectors, shares)
+
+
+# ==============================================================================
+# Top-plate charge shares of the simulated sampler
+# ==============================================================================
+# The sampler that a run simulates is its extraction, whose wiring
+# capacitors stand in the run's cells.spice. A wiring capacitor from a top
+# plate to its own bottom plate or input net moves with the signal and adds
+# to the signal capacitor; every other one holds still between the PHI1E and
+# PHI1 falls and adds to the load. The gate and junction capacitance of the
+# devices on each plate is not extracted and is added as an estimate.
+
+def signal_nets(plate):
+    """Nets that track the input of a top plate's network."""
+    side = plate[-1] if plate.startswith("tm") else plate[1]
+    if plate.startswith("tm"):
+        return {f"in{side}"} | {f"b{side}{k}" for k in range(1, 5)}
+    return {f"in{side}", f"fin{side}"}
+
+
+def wiring(path, cell="sampler", nets=PLATES):
+    """Capacitors from each net to every other net inside one subcircuit, F."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    found, inside = False, False
+    couplings = {net: {} for net in nets}
+    for raw in path.read_text().splitlines():
+        words = raw.split("$")[0].lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c"):
+            if len(words) < 4:
+                raise BenchError(f"{path}: capacitor without a value: {raw.strip()}")
+            try:
+                value = measure.spice_number(words[3])
+            except ValueError as error:
+                raise BenchError(f"{path}: capacitor value not read: {raw.strip()}") from error
+            for net, other in ((words[1], words[2]), (words[2], words[1])):
+                if net in couplings:
+                    couplings[net][other] = couplings[net].get(other, 0.0) + value
+    if not found:
+        raise BenchError(f"{path}: no subcircuit {cell}")
+    return couplings
+
+
+def plate_shares(path):
+    """Total over signal capacitance of each top plate, from the simulated netlist."""
+    shares = {}
+    for plate, couplings in wiring(path).items():
+        signal = sum(c for net, c in couplings.items() if net in signal_nets(plate))
+        load = sum(c for net, c in couplings.items() if net not in signal_nets(plate))
+        if plate.startswith("tm"):
+            shares[plate] = 1 + (DEVICE_MDAC + load) / (CSM + signal)
+        else:
+            k = int(plate[2])
+            shares[plate] = 1 + (CTH[k - 1] + DEVICE_FLASH + load) / (CIN + signal)
+    return shares
 
 
 def decoded(record, weights, cycles):
@@ -148,7 +214,10 @@ SAMPLE_NAMES = (["v(xdut.phi1)", "v(xdut.tmp)", "v(xdut.tmn)", "v(xdut.finp)", "
 
 
 def sine(arguments):
-    record = load(SAMPLE_NAMES, flash=True)
+    shares = plate_shares(run_file("cells.spice"))
+    for plate, share in shares.items():
+        emit(f"share_{plate}", share)
+    record = load(SAMPLE_NAMES, shares)
     weights, worst = record.weights()
     emit("settle_mv", worst * 1e3)
     for k, weight in enumerate(weights, 1):
@@ -225,6 +294,23 @@ def psrr(arguments):
         raise BenchError(f"residue still moves by {step * 1e3:.3f} mV before the ripple: not settled")
     values = record.residues[arguments.warm: arguments.warm + arguments.cycles]
     emit("psrr_db", measure.psrr_db(values, arguments.periods, arguments.ripple, 4.0))
+
+
+def slope(arguments):
+    record = load([])
+    slewing = [arguments.first, arguments.second]
+    held = [cycle - lag for cycle in slewing for lag in (2, 1)]
+    record.need(max(slewing) + 2)
+    ok, step = measure.settle_check(record.residues[held], SETTLE_LIMIT)
+    emit("settle_mv", step * 1e3)
+    if not ok:
+        raise BenchError(f"held cycles differ by {step * 1e3:.3f} mV: not settled")
+    errors = [record.residues[cycle] - record.residues[cycle - 1] for cycle in slewing]
+    memory = [record.residues[cycle + 1] - record.residues[cycle - 1] for cycle in slewing]
+    emit("rising_error_mv", errors[0] * 1e3)
+    emit("falling_error_mv", errors[1] * 1e3)
+    emit("memory_mv", abs(measure.largest_magnitude(memory)) * 1e3)
+    emit("slope_error_mv", abs(measure.largest_magnitude(errors)) * 1e3)
 
 
 def recovered(residues, common, residue_tolerance, common_tolerance):
@@ -340,6 +426,9 @@ def main(argv=None):
     sub.add_argument("--length", type=int, default=2, help="over-range cycles")
     sub.add_argument("--residue-tolerance", type=float, default=0.5e-3)
     sub.add_argument("--common-tolerance", type=float, default=10e-3)
+    sub = benches.add_parser("slope")
+    sub.add_argument("--first", type=int, default=5, help="cycle slewing up")
+    sub.add_argument("--second", type=int, default=9, help="cycle slewing down")
     benches.add_parser("comparator")
     arguments = parser.parse_args(argv)
     try:

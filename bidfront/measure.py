@@ -226,3 +226,20 @@ def aperture_peak(mdac, flash):
     if mdac.size != flash.size:
         raise MeasureError("mdac and flash samples differ in length")
     return largest_magnitude(mdac - flash)
+
+
+# ==============================================================================
+# Netlist values
+# ==============================================================================
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 7.4e-15, 57f or 1.5u, as a float; ValueError if garbled."""
+    text = text.strip().lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if text.endswith(suffix) and len(text) > len(suffix):
+            return float(text[:-len(suffix)]) * SCALE[suffix]
+    return float(text)

@@ -1,8 +1,13 @@
 # ==============================================================================
 # merge.py  extracted sampler with its fingers joined again
 # ==============================================================================
+import os
 import sys
 from collections import OrderedDict
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bidfront.measure import spice_number                           # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTIONS  = ("ad", "as", "pd", "ps")
@@ -39,14 +44,6 @@ def parameters(words):
     return values
 
 
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
-
-
 # ==============================================================================
 # Merge
 # ==============================================================================
@@ -74,9 +71,9 @@ def merge(text):
         drain, gate, source, body, model = words[1:6]
         values = parameters(words[6:])
         key = (model, gate, body, tuple(sorted((drain, source))), values["l"])
-        finger = {"nets": (drain, source), "w": number(values["w"])}
+        finger = {"nets": (drain, source), "w": spice_number(values["w"])}
         for name in JUNCTIONS:
-            finger[name] = number(values[name]) if name in values else 0.0
+            finger[name] = spice_number(values[name]) if name in values else 0.0
         finger["extra"] = {k: v for k, v in values.items() if k not in JUNCTIONS + ("w", "l", "ng")}
         devices.setdefault(key, []).append(finger)
     if not body_started:

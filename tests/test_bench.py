@@ -140,6 +140,42 @@ def test_psrr_known_ripple(tmp_path, monkeypatch, capsys):
     assert figures(capsys)["psrr_db"] == pytest.approx(46.0, abs=0.1)
 
 
+# ------------------------------------------------------------------------------
+# Slope
+# ------------------------------------------------------------------------------
+
+def slope_case(tmp_path, monkeypatch, rising, falling, drift=0.0, carry=0.4):
+    base = [-0.1] * 5
+    residues = (base + [-0.1 + rising, -0.1 + carry * rising, -0.1 + drift, -0.1 + drift]
+                + [-0.1 + falling, -0.1 + carry * falling, -0.1])
+    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * 12, [0.1] * 12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("rising, falling", [(0.3e-3, -0.1e-3), (0.1e-3, -0.3e-3)])
+def test_slope_worst_of_both_edges(tmp_path, monkeypatch, capsys, rising, falling):
+    slope_case(tmp_path, monkeypatch, rising, falling)
+    assert bench.main(["slope"]) == 0
+    result = figures(capsys)
+    assert result["slope_error_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert result["rising_error_mv"] == pytest.approx(rising * 1e3, abs=1e-3)
+    assert result["falling_error_mv"] == pytest.approx(falling * 1e3, abs=1e-3)
+    assert result["memory_mv"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_slope_fails_when_held_cycles_drift(tmp_path, monkeypatch, capsys):
+    slope_case(tmp_path, monkeypatch, 0.3e-3, -0.3e-3, drift=0.2e-3)
+    assert bench.main(["slope"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_slope_fails_on_a_short_record(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "bench.raw", stage_record([-0.1] * 9, [4] * 9, [0.1] * 9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["slope"]) == 1
+    assert "needs 11" in capsys.readouterr().err
+
+
 def recovery_case(tmp_path, monkeypatch, residues, common):
     """Output common mode of each cycle held from its amplify phase to the next."""
     vectors = stage_record(residues, [4] * len(residues), [0.1] * len(residues))
@@ -216,8 +252,13 @@ def test_comparator_missing_short_and_garbled(tmp_path, monkeypatch):
 # Sine: SNDR and aperture from held charges
 # ------------------------------------------------------------------------------
 
+CASES = Path(__file__).parent / "cases"
+
+
 def sine_case(tmp_path, monkeypatch, flash_error, top_motion=0.0):
     """Ideal stage on a coherent tone; the flash holds vin + flash_error(vin)."""
+    (tmp_path / "cells.spice").write_text((CASES / "sampler_loads.spice").read_text())
+    shares = bench.plate_shares(tmp_path / "cells.spice")
     residues, codes, inputs = forced_cycles(np.full(6, 0.5))
     n = np.arange(100)
     tone = 0.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 49 * n / 100 + 0.4)
@@ -229,12 +270,15 @@ def sine_case(tmp_path, monkeypatch, flash_error, top_motion=0.0):
     phase = (time - 10e-9) % 100e-9
     vectors["v(xdut.phi1)"] = np.where((time >= 10e-9) & (phase > 1.3e-9) & (phase < 50.8e-9), VDD, 0.0)
     held = vectors["v(vin)"]
-    # top plates move by top_motion after sampling; the bottom plates carry it back
+    # In the tone cycles the top plates move by top_motion, with the sign
+    # alternating from cycle to cycle, and the bottom plates carry it back.
+    cycle_now = np.clip(np.floor((time - 10e-9) / 100e-9).astype(int), 0, cycles - 1)
+    motion = np.where(cycle_now >= bench.WARM + bench.FORCED, top_motion * (-1.0) ** cycle_now, 0.0)
     for k in range(1, 5):
-        vectors[f"v(xdut.bp{k})"] = 0.6 + held / 2 + (1 + bench.CTOP_MDAC / bench.CSM) * top_motion / 2
-        vectors[f"v(xdut.bn{k})"] = 0.6 - held / 2 - (1 + bench.CTOP_MDAC / bench.CSM) * top_motion / 2
-    vectors["v(xdut.tmp)"] = 0.7 + np.full_like(time, top_motion / 2)
-    vectors["v(xdut.tmn)"] = 0.7 - np.full_like(time, top_motion / 2)
+        vectors[f"v(xdut.bp{k})"] = 0.6 + held / 2 + shares["tmp"] * motion / 2
+        vectors[f"v(xdut.bn{k})"] = 0.6 - held / 2 - shares["tmn"] * motion / 2
+    vectors["v(xdut.tmp)"] = 0.7 + motion / 2
+    vectors["v(xdut.tmn)"] = 0.7 - motion / 2
     flash = held + flash_error(held)
     vectors["v(xdut.finp)"] = 0.6 + flash / 2
     vectors["v(xdut.finn)"] = 0.6 - flash / 2
@@ -264,6 +308,42 @@ def test_sine_top_plate_motion_is_charge_neutral(tmp_path, monkeypatch, capsys):
     sine_case(tmp_path, monkeypatch, lambda vin: 0.0 * vin, top_motion=5e-3)
     assert bench.main(["sine"]) == 0
     assert figures(capsys)["aperture_mv"] < 0.05
+
+
+def test_sine_without_the_simulated_netlist_fails(tmp_path, monkeypatch, capsys):
+    sine_case(tmp_path, monkeypatch, lambda vin: 0.0 * vin)
+    (tmp_path / "cells.spice").unlink()
+    assert bench.main(["sine"]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+
+
+def test_plate_shares_known_wiring():
+    shares = bench.plate_shares(CASES / "sampler_loads.spice")
+    # TMP: 8 fF to VSS and 2 fF to TMN load it, 1 fF to INP adds to its signal
+    assert shares["tmp"] == pytest.approx(1 + (bench.DEVICE_MDAC + 10e-15) / 601e-15)
+    assert shares["tmn"] == pytest.approx(1 + (bench.DEVICE_MDAC + 2e-15) / 600e-15)
+    assert shares["tp1"] == pytest.approx(1 + (12.5e-15 + bench.DEVICE_FLASH + 0.5e-15) / 44e-15)
+    assert shares["tn1"] == pytest.approx(1 + (12.5e-15 + bench.DEVICE_FLASH + 1.5e-15) / 40e-15)
+    assert shares["tp2"] == pytest.approx(1 + (7.5e-15 + bench.DEVICE_FLASH + 1.5e-15) / 40e-15)
+    assert shares["tn6"] == pytest.approx(1 + (12.5e-15 + bench.DEVICE_FLASH) / 40e-15)
+
+
+def test_plate_shares_missing_cell_and_garbled_value(tmp_path):
+    with pytest.raises(bench.BenchError, match="no subcircuit sampler"):
+        bench.wiring(CASES / "overstress_cell.spice")
+    with pytest.raises(bench.BenchError, match="not read"):
+        bench.wiring(CASES / "sampler_garbled.spice")
+    with pytest.raises(bench.BenchError, match="no such netlist"):
+        bench.wiring(tmp_path / "none.spice")
+
+
+def test_sine_aperture_follows_the_extracted_load(tmp_path, monkeypatch, capsys):
+    # 10 mV of motion, half on TMP, read with 30 fF more on it is 0.25 mV of aperture
+    sine_case(tmp_path, monkeypatch, lambda vin: 0.0 * vin, top_motion=10e-3)
+    text = (tmp_path / "cells.spice").read_text().replace("Cw0   TMP  VSS  8e-15", "Cw0   TMP  VSS  38e-15")
+    (tmp_path / "cells.spice").write_text(text)
+    assert bench.main(["sine"]) == 0
+    assert figures(capsys)["aperture_mv"] == pytest.approx(0.25, rel=0.1)
 
 
 def test_comparator_plates_settling_and_missing(tmp_path, monkeypatch, capsys):

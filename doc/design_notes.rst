@@ -422,11 +422,17 @@ a copy of the project whose sampler has a layout key.
        grid, and the HP and HN stubs moved to the right-hand end of each
        group.
    * - The overstress deck at tt finds no operating point on the extraction
-       of either floorplan, where the schematic converges.
-     - None yet. The sampler has no layout key in the check, so every bench
-       still simulates the schematic with its estimated loads, and the
-       plate and gate-net capacitances are still 3 to 9 times the
-       estimates.
+       of either floorplan at reltol 3e-4, where the schematic converges.
+       Magic writes every finger of a multi-finger switch as a device of its
+       own, and the deck still failed with every junction area removed.
+     - layout/merge.py joins the fingers that share gate, body, length and
+       channel nets into one device with ng fingers, summing their widths
+       and junction areas, and drops the 298 dummy plates whose two plates
+       are both on VSS. Every wiring capacitor is kept. The 178 fingers of
+       the second floorplan become the 86 devices of the schematic, and the
+       overstress deck then found its operating point at tt (a run by hand,
+       36 s). The joined netlist is built by make extraction and is the
+       sampler that every bench simulates.
 
 2. Open failures
 ================

@@ -5,6 +5,11 @@
 .include benches/fixture.spice
 .option num_threads=1
 
+* The sampler's own configuration lists the drawn sampler alone, so the clock
+* generator and bias that drive it come from their schematics here.
+.include cells/clockgen.spice
+.include cells/bias.spice
+
 * ------------------------------------------------------------------------------
 * Cycle plan
 * ------------------------------------------------------------------------------
@@ -56,24 +61,27 @@ rinn    inns    inn     200
 * Run
 * ------------------------------------------------------------------------------
 * Every net that a sampler device terminal sits on, ports and inner nets.
+* Inner nets carry the flat names of the extraction (xboost_smp/boost as
+* xboost_smp_boost). ngspice drops a saved name that the circuit lacks without
+* a word, so on the schematic the post, not the run, fails.
 .control
 save v(vdd) v(inp) v(inn) v(vcmi) v(phi1) v(phi1b) v(phi1e)
 +    v(bp1) v(bp2) v(bp3) v(bp4) v(bn1) v(bn2) v(bn3) v(bn4) v(tmp) v(tmn) v(finp) v(finn)
 +    v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6)
 +    v(xsample.gate_smp) v(xsample.gate_smn) v(xsample.gate_sfp) v(xsample.gate_sfn)
 +    v(xsample.gate_tp) v(xsample.gate_tn) v(xsample.phi1e_n)
-+    v(xsample.xboost_smp.boost) v(xsample.xboost_smp.bottom)
-+    v(xsample.xboost_smp.control) v(xsample.xboost_smp.discharge)
-+    v(xsample.xboost_smn.boost) v(xsample.xboost_smn.bottom)
-+    v(xsample.xboost_smn.control) v(xsample.xboost_smn.discharge)
-+    v(xsample.xboost_sfp.boost) v(xsample.xboost_sfp.bottom)
-+    v(xsample.xboost_sfp.control) v(xsample.xboost_sfp.discharge)
-+    v(xsample.xboost_sfn.boost) v(xsample.xboost_sfn.bottom)
-+    v(xsample.xboost_sfn.control) v(xsample.xboost_sfn.discharge)
-+    v(xsample.xboost_tp.boost) v(xsample.xboost_tp.bottom)
-+    v(xsample.xboost_tp.control) v(xsample.xboost_tp.discharge)
-+    v(xsample.xboost_tn.boost) v(xsample.xboost_tn.bottom)
-+    v(xsample.xboost_tn.control) v(xsample.xboost_tn.discharge)
++    v(xsample.xboost_smp_boost) v(xsample.xboost_smp_bottom)
++    v(xsample.xboost_smp_control) v(xsample.xboost_smp_discharge)
++    v(xsample.xboost_smn_boost) v(xsample.xboost_smn_bottom)
++    v(xsample.xboost_smn_control) v(xsample.xboost_smn_discharge)
++    v(xsample.xboost_sfp_boost) v(xsample.xboost_sfp_bottom)
++    v(xsample.xboost_sfp_control) v(xsample.xboost_sfp_discharge)
++    v(xsample.xboost_sfn_boost) v(xsample.xboost_sfn_bottom)
++    v(xsample.xboost_sfn_control) v(xsample.xboost_sfn_discharge)
++    v(xsample.xboost_tp_boost) v(xsample.xboost_tp_bottom)
++    v(xsample.xboost_tp_control) v(xsample.xboost_tp_discharge)
++    v(xsample.xboost_tn_boost) v(xsample.xboost_tn_bottom)
++    v(xsample.xboost_tn_control) v(xsample.xboost_tn_discharge)
 tran 0.1n 1010n
 write bench.raw
 .endc

@@ -1,16 +1,18 @@
 # ==============================================================================
-# overstress.py  largest gate and channel voltage of the sampler devices
+# overstress.py  largest gate and channel voltages of the sampler devices
 # ==============================================================================
 import argparse
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from bidfront.rawfile import RawError, read
 
-CELL        = "cells/sampler.spice"
+CELLS       = "cells.spice"
+SCHEMATIC   = "cells/sampler.spice"
 DECK        = "benches/overstress.sp"
 TOP         = "sampler"
 MOS         = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -21,7 +23,18 @@ PAIRS       = (("g", "s"), ("g", "d"), ("d", "s"))
 
 
 class OverstressError(RuntimeError):
-    """A netlist or record that cannot give the stress figure."""
+    """A netlist or record that cannot give the stress figures."""
+
+
+class Stress(NamedTuple):
+    """One worst case: its figure in volts, where it was and when."""
+    value:  float
+    path:   str
+    nets:   tuple
+    pair:   str
+    volts:  float
+    time:   float
+    supply: float
 
 
 # ==============================================================================
@@ -78,20 +91,22 @@ def kit_cells():
     return subcircuits(Path(root) / KIT_CELLS)
 
 
-def devices(cells, cell, nets, prefix, kit=None):
+def devices(cells, cell, nets, instance, path=(), kit=None):
     """Every MOS device under cell as (path, model, drain, gate, source) nets.
 
-    nets maps the cell's ports to record nets; inner nets take the ngspice
-    names prefix.net, and ground is returned as "0".
+    nets maps the cell's ports to record nets. Inner nets are named as in the
+    flat extraction, x1/n as x1_n, under the deck's instance, so the record
+    holds them as instance.x1_n. Ground is returned as "0".
     """
-    ports, instances = cells[cell]
     found = []
-    for name, pins, model in instances:
-        local = ["0" if net in GROUND else nets.get(net, prefix + net) for net in pins]
+    for name, pins, model in cells[cell][1]:
+        local = ["0" if net in GROUND else nets.get(net, instance + "." + "_".join(path + (net,)))
+                 for net in pins]
+        where = ".".join((instance,) + path + (name,))
         if model in MOS:
             if len(local) != 4:
-                raise OverstressError(f"{prefix}{name}: MOS with {len(local)} terminals")
-            found.append((prefix + name, model, local[0], local[1], local[2]))
+                raise OverstressError(f"{where}: MOS with {len(local)} terminals")
+            found.append((where, model, local[0], local[1], local[2]))
         elif model in PASSIVES:
             continue
         else:
@@ -100,12 +115,12 @@ def devices(cells, cell, nets, prefix, kit=None):
                 if kit is None:
                     kit = kit_cells()
                 if model not in kit:
-                    raise OverstressError(f"{prefix}{name}: unknown subcircuit {model}")
+                    raise OverstressError(f"{where}: unknown subcircuit {model}")
                 library = kit
             inner_ports = library[model][0]
             if len(inner_ports) != len(local):
-                raise OverstressError(f"{prefix}{name}: {len(local)} nets on {len(inner_ports)} ports of {model}")
-            found += devices(library, model, dict(zip(inner_ports, local)), f"{prefix}{name}.", kit)
+                raise OverstressError(f"{where}: {len(local)} nets on {len(inner_ports)} ports of {model}")
+            found += devices(library, model, dict(zip(inner_ports, local)), instance, path + (name,), kit)
     return found
 
 
@@ -123,7 +138,7 @@ def deck_instance(deck, top):
     return hits[0]
 
 
-def sampler_devices(cell=CELL, deck=DECK, top=TOP):
+def sampler_devices(cell, deck=DECK, top=TOP):
     """Devices of the top cell as the deck instantiates it, and its supply net."""
     cells = subcircuits(cell)
     if top not in cells:
@@ -135,7 +150,7 @@ def sampler_devices(cell=CELL, deck=DECK, top=TOP):
     mapping = dict(zip(ports, ["0" if net in GROUND else net for net in nets]))
     if "vdd" not in mapping:
         raise OverstressError(f"{cell}: {top} has no VDD port")
-    return devices(cells, top, mapping, f"{name}."), mapping["vdd"]
+    return devices(cells, top, mapping, name), mapping["vdd"]
 
 
 # ==============================================================================
@@ -143,7 +158,7 @@ def sampler_devices(cell=CELL, deck=DECK, top=TOP):
 # ==============================================================================
 
 def stress(vectors, found, supply):
-    """Worst terminal voltage less the supply, V, with device, pair, volts and time.
+    """Worst terminal voltage over the supply, and the largest one, as Stress.
 
     The whole record counts, because the deck starts from the operating
     point in hold, a state that the sampler reaches by itself.
@@ -155,19 +170,23 @@ def stress(vectors, found, supply):
         return ground if net == "0" else vectors[f"v({net})"]
 
     vdd = volts(supply)
-    worst = None
+    over, peak = None, None
     for path, _, drain, gate, source in found:
         terminals = {"d": volts(drain), "g": volts(gate), "s": volts(source)}
         for first, second in PAIRS:
             across = np.abs(terminals[first] - terminals[second])
+            pair = f"|v{first}{second}|"
             at = int(np.argmax(across - vdd))
-            margin = float(across[at] - vdd[at])
-            if worst is None or margin > worst[0]:
-                pair = f"|v{first}{second}|"
-                worst = (margin, path, pair, float(across[at]), float(time[at]), float(vdd[at]))
-    if worst is None:
+            if over is None or across[at] - vdd[at] > over.value:
+                over = Stress(float(across[at] - vdd[at]), path, (drain, gate, source), pair,
+                              float(across[at]), float(time[at]), float(vdd[at]))
+            at = int(np.argmax(across))
+            if peak is None or across[at] > peak.value:
+                peak = Stress(float(across[at]), path, (drain, gate, source), pair,
+                              float(across[at]), float(time[at]), float(vdd[at]))
+    if over is None:
         raise OverstressError("no MOS device found in the cell")
-    return worst
+    return over, peak
 
 
 def needed(found, supply):
@@ -176,28 +195,36 @@ def needed(found, supply):
     return ["time"] + sorted(f"v({net})" for net in nets if net != "0")
 
 
+def describe(worst):
+    drain, gate, source = worst.nets
+    return (f"{worst.path} (d {drain}, g {gate}, s {source}) {worst.pair} {worst.volts:.4f} V "
+            f"at {worst.time * 1e9:.3f} ns on a {worst.supply:.4f} V supply")
+
+
 # ==============================================================================
 # Command line
 # ==============================================================================
 
 def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parser = argparse.ArgumentParser(prog="python3 -m bidfront.overstress")
-    parser.add_argument("--raw", default=None, help="record, default $SIGNOFF_DIR/bench.raw")
-    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--raw", default=folder / "bench.raw", help="record, default $SIGNOFF_DIR/bench.raw")
+    parser.add_argument("--cell", default=folder / CELLS,
+                        help="netlist that was simulated, default $SIGNOFF_DIR/cells.spice")
     parser.add_argument("--deck", default=DECK)
     parser.add_argument("--top", default=TOP, help="cell whose devices are judged")
     arguments = parser.parse_args(argv)
-    raw = arguments.raw or Path(os.environ.get("SIGNOFF_DIR", ".")) / "bench.raw"
     try:
         found, supply = sampler_devices(arguments.cell, arguments.deck, arguments.top)
-        vectors = read(raw, needed(found, supply))
-        margin, path, pair, across, at, vdd = stress(vectors, found, supply)
+        vectors = read(arguments.raw, needed(found, supply))
+        over, peak = stress(vectors, found, supply)
     except (OverstressError, RawError) as error:
         print(f"overstress: {error}", file=sys.stderr)
         return 1
-    print(f"stress_margin_mv = {margin * 1e3:.6g}")
-    print(f"worst of {len(found)} devices: {path} {pair} {across:.4f} V "
-          f"at {at * 1e9:.3f} ns on a {vdd:.4f} V supply")
+    print(f"stress_margin_mv = {over.value * 1e3:.6g}")
+    print(f"stress_peak_v = {peak.value:.6g}")
+    print(f"worst over the supply of {len(found)} devices: {describe(over)}")
+    print(f"largest of {len(found)} devices: {describe(peak)}")
     return 0
 
 

@@ -57,11 +57,13 @@ signoff:
 # Crossings of the specification's ranges, each block's shortest bench
 # ------------------------------------------------------------------------------
 # Slow and cold is the locked ss_cold corner, fast and hot at low supply moves
-# ff_cold to 1.08 V and 85 C, and crossings/bidfront.toml adds ss transistors
-# with bcs passives and ff transistors with wcs passives. Every bench runs its
-# nominal sample and two mismatch seeds. All crossings run even when one
-# misses, and the target fails at the end if any did.
-SHORT := ota overstress settling recovery comparator
+# ff_cold to 1.08 V and 85 C, and crossings/bidfront.toml and
+# crossings/sampler.toml add ss transistors with bcs passives and ff
+# transistors with wcs passives. The overstress bench belongs to the sampler's
+# own configuration. Every bench runs its nominal sample and two mismatch
+# seeds. All crossings run even when one misses, and the target fails at the
+# end if any did.
+SHORT := ota settling recovery comparator
 
 crossings:
 	@mkdir -p build/crossings; status=0; \
@@ -71,6 +73,12 @@ crossings:
 	    --samples 2 --out build/crossings/fast_hot_low > build/crossings/fast_hot_low.txt 2>&1 || status=1; \
 	$(SIGNOFF) sim crossings/bidfront.toml $(SHORT) --corner ss_bcs,ff_wcs --samples 2 \
 	    --out build/crossings/passives > build/crossings/passives.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim signoff/sampler.toml overstress --corner ss_cold --samples 2 \
+	    --out build/crossings/sampler_slow_cold > build/crossings/sampler_slow_cold.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim signoff/sampler.toml overstress --corner ff_cold --at vdd=1.08 --at temp=85 \
+	    --samples 2 --out build/crossings/sampler_fast_hot_low > build/crossings/sampler_fast_hot_low.txt 2>&1 || status=1; \
+	$(SIGNOFF) sim crossings/sampler.toml overstress --corner ss_bcs,ff_wcs --samples 2 \
+	    --out build/crossings/sampler_passives > build/crossings/sampler_passives.txt 2>&1 || status=1; \
 	cat build/crossings/*.txt; exit $$status
 
 # ------------------------------------------------------------------------------

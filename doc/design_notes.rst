@@ -305,11 +305,13 @@ options, outside the check.
        above 59 dB, where the ripple leaves only a few microvolts in the
        residue.
 
-The failures of the sampler overstress work are given in the following table.
-The worst device is xprotect of the SM bootstraps at switch turn-off, where
-its drain-source voltage reaches 1.39 to 1.50 V for 120 to 430 ps after
-PHI1 falls. Three rearrangements of the bootstrap were tried and none is in
-the cell, so these failures are open.
+The failures of the sampler overstress work on the schematic, with its
+estimated loads, are given in the following table. The worst device there is
+xprotect of the SM bootstraps at switch turn-off, where its drain-source
+voltage reaches 1.39 to 1.50 V for 120 to 430 ps after PHI1 falls. Three
+rearrangements of the bootstrap were tried and none is in the cell, so these
+failures are open. Each arrangement has its own record, and the
+sampler_overstress row names the three as out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -317,8 +319,9 @@ the cell, so these failures are open.
 
    * - Failure and cause
      - Fix tried
-   * - The discharge node floats to about VDD - VT in hold, so xprotect holds
-       IN + VT from drain to source for about 23 ns a cycle at ss_cold.
+   * - The discharge node floats to about VDD - VT while the switch tracks,
+       so xprotect holds IN + VT from drain to source for about 23 ns a
+       cycle at ss_cold.
      - A diode beside xprotect, then a cascode, then the discharge device,
        with the diode twice as wide as the cascode. It held the turn-off path
        within 44 mV of the limit.
@@ -337,6 +340,144 @@ the cell, so these failures are open.
        which moves the sampling instant.
      - Not kept, because the aperture and comparator timing would have to be
        shown again with it. The committed cell reads 182 to 411 mV.
+
+The protection device fails at turn-off for the following reason. While the
+switch tracks, its gate net sits at IN plus most of VDD, and the discharge
+node floats high under xprotect, whose gate is at VDD. When PHI1 falls,
+PHI1B turns xdischarge on, which pulls the discharge node to VSS far faster
+than the gate net can follow, because that net carries the gates of the
+twenty SM fingers and can discharge only through xprotect itself. On the
+extraction at tt the discharge node falls from 1.17 to 0.24 V within 55 ps
+of the PHI1B edge while the gate net falls by 0.19 V. Until the gate net has
+come down, xprotect therefore holds nearly the whole boosted level from
+drain to source, and the peak follows that level. On the schematic the
+tracking gate sat 0.87 VDD above IN, which gave the 1.39 to 1.50 V, inside
+the kit's rating of 1.65 V and over the supply plus 50 mV at every corner.
+
+The three arrangements did not fix it because each removed one path of
+overstress and left another at the same edges. The cascode path divided the
+turn-off voltage between two devices and held it within 44 mV of the limit,
+but the turn-on and hold failures stayed. The bottom-plate clamp kept the
+boost plate from rising above GATE + VDD at turn-on, but the plate still
+dipped 38 to 59 mV below VSS. The control capacitor left 12 to 30 mV of the
+overshoot of control. The third arrangement read 52.2 to 63.0 mV over the
+supply, still over the target, and its gate fell in 255 ps instead of
+143 ps at tt. Every node of the bootstrap is moved by clock edges of the full
+supply within tens of picoseconds while a boosted node sits across a device,
+and the target leaves 50 mV for all of that feedthrough, so a divider or a
+clamp either leaves feedthrough of its own or slows the edge.
+
+On the merged extraction the worst devices lie elsewhere, as the following
+table gives. The figures are from `signoff run signoff/sampler.toml`, the
+overstress bench at each corner, nominal sample. The SM gate nets carry 67
+to 68 fF of wire against 26 fF estimated, so the boost capacitor leaves the
+tracking gate only 0.74 to 0.87 V above IN, and xprotect of the SM
+bootstraps holds at most 1.03 to 1.06 V at turn-off, under the supply at
+every corner. At three corners the worst device is xcharge_top of the P
+top-plate bootstrap, with xtop_gate beside it, at turn-on. When PHI1E
+rises, xclamp lifts the bottom plate towards VCMI at once (0.21 V at tt),
+while control is still falling and gate_tp is still at VSS, so the boost
+plate stands up to 1.39 V (tt) above the gate net. This is the turn-on
+failure of the second arrangement's record, larger here because gate_tp
+and gate_tn carry 97 to 101 fF of wire. At ss_cold the worst device is the
+NMOS of the PHI1E inverter, whose output phi1e_n is lifted above the supply
+when PHI1E rises, through the inverter's own gate-drain capacitance and the
+24.4 fF of wiring between the two nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 48
+
+   * - Corner
+     - Over the supply
+     - Largest
+     - Worst device and edge
+   * - tt
+     - 188.8 mV
+     - 1.389 V
+     - xcharge_top of xboost_tp, PHI1E rise
+   * - ss_hot
+     - 174.7 mV
+     - 1.255 V
+     - xcharge_top of xboost_tp, PHI1E rise
+   * - ss_cold
+     - 207.7 mV
+     - 1.288 V
+     - NMOS of the PHI1E inverter, PHI1E rise
+   * - ff_cold
+     - 195.9 mV
+     - 1.516 V
+     - xcharge_top of xboost_tp, PHI1E rise
+
+A new arrangement may slow the gate fall of the SM and SF bootstraps,
+because they open on the fall of PHI1, after PHI1E has set the sampling
+instant, but it must meet two deadlines. The SF switches must be off early
+enough that every flash top plate settles within 1 mV before PHIC at ss_cold
+and ff_cold, because the flash bottom plates and the Cth drive plates move
+on the same fall of PHI1. The flash_plate_settling row of the comparator
+bench reads this for comparator 6 at every corner. The SM switches must be
+off before PHI2 moves the MDAC bottom plates. The top-plate bootstraps set
+the sampling instant and keep their fast turn-off. The edges of the
+overstress bench on the extraction, counted from the fall of PHI1, are given
+in the following table. They come from ngspice runs by hand of the deck that
+signoff wrote for that run, with PHIC and PHI2 saved as well. In that deck
+the clock generator drives the sampler and lumped PHI1 and PHI1B loads, not
+the stage's comparators, and a gate counts as off once it has fallen below
+its switch's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - PHIC rises
+     - PHI2 rises
+     - SM gates off
+     - SF gates off
+   * - tt
+     - 0.96 ns
+     - 1.85 ns
+     - 188 to 265 ps
+     - 135 to 202 ps
+   * - ss_cold
+     - 1.25 ns
+     - 2.42 ns
+     - 267 to 383 ps
+     - 197 to 300 ps
+   * - ff_cold
+     - 0.69 ns
+     - 1.31 ns
+     - 134 to 194 ps
+     - 95 to 146 ps
+
+The failures met while the overstress bench was moved onto the extraction
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - The post read the sampler's devices from its schematic and asked the
+       record for the schematic's inner names (xsample.xboost_smp.boost),
+       which the flat extraction names xsample.xboost_smp_boost, so the
+       bench gave no figure on the extraction.
+     - The post reads the sampler from the netlist that was simulated, the
+       run folder's cells.spice, and names inner nets as the extraction
+       does, x1/n as x1_n. The deck saves those names.
+   * - With the clock generator and bias listed in the sampler's own
+       configuration with no layout, signoff failed both rows with
+       "clockgen, bias has no layout yet" and held them to the schematic
+       alone.
+     - The configuration lists the drawn sampler alone, and the deck reads
+       the clock generator and bias from their schematics, which signoff
+       notes as a deck with kit devices in no layout.
+   * - On the extraction the row still misses at every corner, by 174.7 to
+       207.7 mV, at the turn-on of the top-plate bootstraps and at ss_cold
+       in the PHI1E inverter's output.
+     - None. No new arrangement was tried, and the row stands recorded as
+       out of reach.
 
 The crossing runs of `make crossings`, made once outside the check after its
 clean-clone run, are given in the following table. Each crossing ran the
@@ -432,14 +573,16 @@ a copy of the project whose sampler has a layout key.
 ================
 
 Four failures are open. No sampler bootstrap yet keeps every device within
-the supply plus 50 mV (Section 1), so the sampler_overstress row stands on
-the pending list with its figures. The plan's noise budget for the OTA
-(90 uV rms, input-referred) is missed: the .noise estimate of the ota bench
-is 112 uV at tt now that the loop includes the amplify-phase switches and
-the back end's sampling switches, against 103 uV without them. The check
-keeps gear integration at reltol 3e-4, the only setting that has run every
-stage bench without a time-step stop, and its cost follows the machine: 222
-CPU-minutes in the latest clean-clone check and 462 and 601 in two earlier
-ones. The drawn sampler is not yet in the check, because its extraction has
-run only the settling bench and stalls the overstress deck's operating point
-(Section 1).
+the supply plus 50 mV (Section 1), so the sampler_overstress row of the
+sampler's own configuration stands on the pending list with its figures on
+the extraction, recorded as out of reach. Every device stays within the
+kit's rating of 1.65 V, with 1.52 V at most at ff_cold. The plan's noise
+budget for the OTA (90 uV rms, input-referred) is missed: the .noise
+estimate of the ota bench is 112 uV at tt now that the loop includes the
+amplify-phase switches and the back end's sampling switches, against 103 uV
+without them. The check keeps gear integration at reltol 3e-4, the only
+setting that has run every stage bench without a time-step stop, and its
+cost follows the machine: 222 CPU-minutes in the latest clean-clone check
+and 462 and 601 in two earlier ones. The drawn sampler is in the check, but
+its gate_tp and gate_tn trunks still reach the MDAC and flash top-plate
+switches through unequal lengths of wire (Section 1).

@@ -260,12 +260,16 @@ def build(gds):
     # ==========================================================================
     # MDAC switch row sizes
     m5 = mdac.unit.m5
-    # TMP and TMN sit next to the devices, so their drops cross no other
-    # track, with VSS between them. TMN, whose tap runs the longer way, takes
-    # the outer track away from VCMI.
+    # VCMI takes the track next to the devices, so the VCMI drops of xtmp and
+    # xtmn are short and equal, and TMP and TMN each lie between VSS lines.
+    # With VCMI below them, the long VCMI drops of xtmp ran beside its TMP
+    # drops, TMP coupled 12.7 fF to VCMI against 5.4 fF from TMN, and VCMI's
+    # motion in amplify left 3e-4 of each residue step in the next cycle at
+    # ss_cold.
     mdac_lower = ["INP", "BP1", "BP2", "BP3", "BP4", "INN", "BN1", "BN2", "BN3", "BN4",
-                  "VCMI", "TMP", "VSS", "TMN"]
+                  "shield_low", "TMP", "VSS", "TMN", "shield_high", "VCMI"]
     lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, MDAC_PITCH)
+    shields = [lower.pop("shield_low"), lower.pop("shield_high")]
     device_y = max(lower.values()) + boost.CHANNEL_GAP
     specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
     specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
@@ -328,6 +332,10 @@ def build(gds):
         wiring.hline(net, (lower | upper)[net], bus_x[net], x0)
         wiring.via3(bus_x[net], (lower | upper)[net])
         taps[net].append((lower | upper)[net])
+    for y_shield in shields:
+        wiring.hline("VSS", y_shield, bus_x["VSS"], x1)
+        wiring.via3(bus_x["VSS"], y_shield)
+        taps["VSS"].append(y_shield)
 
     # MDAC bottom plates
     for net, xv, yv in mdac.vias:

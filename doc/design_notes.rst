@@ -575,6 +575,64 @@ a copy of the project whose sampler has a layout key.
        36 s). The joined netlist is built by make extraction and is the
        sampler that every bench simulates.
 
+The failures met while the joined extraction went into every bench are
+given in the following table. The sine runs are `signoff sim` runs of the
+sine bench on the extraction. The short runs are the deck that signoff wrote
+for such a run, cut to 12 cycles, rerun by hand in ngspice with one group of
+extracted capacitors changed at a time, or with the tone moved to cycle 5 so
+that every sample falls on the tone's steepest slope. There the lag of each
+network is the distance of its bottom plates behind the source at the PHI1E
+fall, divided by the slope.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - In the sine and ramp benches the held input left its last threshold
+       10 ns before the PHI2E fall of the last forced cycle and slewed at
+       the tone's 13.6 mV/ns. The input trunks couple 33.7 fF to BP1 to BP4
+       and 22.3 fF to BN1 to BN4, so the two cycles of forced code 6
+       differed by 0.316 mV against the bench's 0.1 mV.
+     - Every held input moves 5 ns after the CLK rise that ends its last
+       forced cycle, after the PHI2E fall at every corner, as the
+       calibration method holds it. The sine run at tt then read 0.047 mV
+       between the two cycles of a code. The coupling itself stays: an
+       input slewing at 13.7 mV/ns in the amplify phase moves the residue at
+       PHI2E by 0.178 mV, and leaves 0.083 mV in the next cycle (make slope
+       at tt, the first drawing).
+   * - With the 150 fF SF boost capacitor the flash path lagged the MDAC
+       path, and aperture_mismatch read 7.6 mV at tt, 20.4 mV at ss_hot
+       against 12 mV and 3.9 mV at ff_cold (sine runs). Against the
+       schematic's estimates the SF gate net carries 52 fF of wire, which
+       leaves the SF gate 0.83 V above its input against 0.92 V for SM at
+       tt, and each FIN bus 172 fF, so the flash bottom plates lagged the
+       source by 2.19 ns at ss_hot against 0.72 ns for the MDAC's (short
+       runs).
+     - Twelve SF fingers in place of eight left 0.83 ns of difference at
+       ss_hot, and SM and SF boost capacitors of 18 and 16 um left the MDAC
+       0.19 ns ahead. The SF boost capacitor alone went from 9.95 to 16 um
+       (390 fF), which left the flash path 0.03 ns behind at tt, 0.01 ns
+       ahead at ss_hot, 0.08 ns ahead at ss_cold and 0.03 ns behind at
+       ff_cold (short runs), 1.1 mV at most at 13.7 mV/ns. The SM boost
+       capacitor stays at 12.6 um.
+   * - At ss_cold the first cycle of each forced code after a 0.5 V residue
+       step read up to 0.147 mV off the second (sine run), against 0.1 mV,
+       where the bare schematic's differ by 0.027 mV at most. Dropping
+       groups of extracted capacitors in short runs found the summing nodes'
+       coupling to VCMI, 12.7 fF from TMP against 5.4 fF from TMN. VCMI
+       moves in amplify, and an unequal coupling turns that into a
+       differential step at TMP and TMN. The VCMI track lay beside TMP, and
+       the long VCMI drops of xtmp ran beside its TMP drops.
+     - A VSS line between VCMI and TMP left 8.6 against 5.4 fF and
+       0.142 mV. Shorts of twice the width in the OTA and the output reset
+       gave 0.084 mV on the first extraction and were not kept. VCMI took
+       the track next to the switches, so its drops are short and equal,
+       with VSS lines on both sides of TMP and TMN. TMP and TMN then couple
+       5.22 and 5.24 fF to VCMI, and the two cycles of a code differ by
+       0.039 mV at most at ss_cold (short run).
+
 2. Open failures
 ================
 

@@ -67,7 +67,7 @@ PAD_M5        = 1.00
 TRACK_PITCH   = 1.00
 STUB_CLEAR    = 1.20       # stub pads to the dummy ring
 GROUP_GAP     = 2.00
-TIER_GAP      = 10.50      # FINP track to FINP track across the switch band
+TIER_GAP      = 12.30      # FINP track to FINP track, room for three VSS shields
 ROW_OFFSET    = 0.60       # via offset when two rows share a column
 
 CTH   = [5, 3, 1, 1, 3, 5]
@@ -204,10 +204,11 @@ class Array:
                 spine = start if side == 0 else stop - TM1_WIDTH
                 box(self.top, TM1, spine, low, spine + TM1_WIDTH, high)
             x = start + TM1_WIDTH / 2 if side == 0 else stop - TM1_WIDTH / 2
-            # a mirrored split array taps one column in, clear of the taps
-            # of the unmirrored array over it
-            if self.split and self.top_nets[0].startswith("TN"):
-                x = self.xs[1] if side == 0 else self.xs[-2]
+            # A flash tap runs to the switch band in the first gap between
+            # columns, clear of the bottom-plate drops, so the VSS lines beside
+            # it fit. Both taps of a group sit symmetric about its axis.
+            if self.split:
+                x = (self.xs[0] + self.xs[1]) / 2 if side == 0 else (self.xs[-2] + self.xs[-1]) / 2
             # a single row taps both buses over its first column, toward the switches
             if len(self.ys) == 1 and side == 1:
                 x = self.xs[0] + unit.tm - TM1_WIDTH / 2

@@ -37,6 +37,9 @@ TV1_M5      = 0.10
 WIDE_SPACE  = 0.60                                  # Metal5 next to a plate over 10 um
 TAP_REACH   = 10.0                                  # row length between substrate taps
 LINE_SPACE  = 0.25                                  # checked between any two lines
+ROW_GAP     = 2.00                                  # between flash switch rows
+TP_GUARD    = 0.45                                  # VSS lines to a TP tap, centre to centre
+TN_GUARD    = 0.54                                  # VSS lines to a TN tap, 0.21 um from the drops
 
 
 # ==============================================================================
@@ -343,7 +346,8 @@ def build(gds):
     # field dummies onto VSS
     # The dummy plates carry VSS labels on both TopMetal1 and Metal5 but no
     # via between them, so one TopVia1 in the shared column joins the two.
-    xj, yj = snap(mdac.left), snap((groups[0].upper + mdac.bottom) / 2)
+    # It sits between the two tiers, where the column holds no dummy unit.
+    xj, yj = snap(mdac.left), snap((groups[0].upper + tiers[1]["groups"][0].bottom) / 2)
     square(top, TOPVIA1, xj, yj, TV1_SIDE)
     xv = mdac.left - m5 + 1.0
     wiring.hline("VSS", lower["VSS"], x1, xv)
@@ -384,37 +388,79 @@ def build(gds):
     # flash top-plate switches in the band between the tiers
     # Lower-tier and upper-tier groups overlap in x, so each tier has its own
     # pair of top-plate tracks and its switch rows are kept apart in x.
-    row_y = tiers[0]["band"] + 5.0
-    long_lower = {"VSS": row_y - 1.2, "VCMI": row_y - 1.2 - TRUNK_PITCH}
-    slots = [long_lower["VCMI"] - TRACK_PITCH - 0.1 - TRACK_PITCH * i for i in range(4)]
+    # Above the lower HP track the band holds a VSS shield, the lower tier's
+    # TN and TP tracks, a second shield, the upper tier's TN and TP tracks and
+    # a third shield under VCMI. Each tier's taps end on its own tracks, so
+    # no tap crosses a track of the other tier.
+    # The TN taps cross one more row than the TP taps, so every TN track sits
+    # farther from its shield than its TP track, which evens out the plate
+    # capacitance of the two sides. The offsets were fitted on the extraction,
+    # where TNk comes within 0.6 fF of TPk.
+    band = tiers[0]["band"]
+    shields = [band + 0.75, band + 2.45, band + 4.15]
+    slots = [(band + 1.40, band + 1.90), (band + 3.075, band + 3.575)]
+    long_lower = {"VCMI": shields[2] + 0.7, "VSS": shields[2] + 0.7 + TRUNK_PITCH}
+    row_y = long_lower["VSS"] + 1.2
     # a VSS line shields gate_tp from gate_tn along the whole row
     long_upper = {"gate_tp": row_y + 1.2 + 1.2,
                   "VSS":     row_y + 1.2 + 1.2 + TRUNK_PITCH,
                   "gate_tn": row_y + 1.2 + 1.2 + 2 * TRUNK_PITCH}
-    right_end, rows, width = row_left, [], 0.0
+
+    # rows centred under their groups, overlaps shared equally
+    probe = Canvas(library, gdstk.Cell("probe"), workdir)
+    probe.switches = canvas.switches
+    nets = {net: 0.0 for net in ("TP", "TN", "VCMI", "VSS", "gate_tp", "gate_tn")}
+    specs = [("xtp", 1.2, 1, ["TP", "VCMI"], "gate_tp"), ("xtn", 1.2, 1, ["TN", "VCMI"], "gate_tn")]
+    x0, x1 = draw_row(probe, specs, nets, nets, 0.0, 0.0)
+    width = x1 - x0
+    start = {array: (array.left + array.right - width) / 2 for array in groups}
+    for _ in groups:
+        order = sorted(groups, key=start.get)
+        for first, second in zip(order, order[1:]):
+            overlap = start[first] + width + ROW_GAP - start[second]
+            if overlap > 0:
+                start[first] -= overlap / 2
+                start[second] += overlap / 2
+
+    right_end = row_left
     for t, tier in enumerate(tiers):
         for array in tier["groups"]:
             k = groups.index(array) + 1
             lower = dict(long_lower)
-            lower[f"TP{k}"], lower[f"TN{k}"] = slots[2 * t], slots[2 * t + 1]
+            lower[f"TN{k}"], lower[f"TP{k}"] = slots[t]
             specs = [(f"xtp{k}", 1.2, 1, [f"TP{k}", "VCMI"], "gate_tp"),
                      (f"xtn{k}", 1.2, 1, [f"TN{k}", "VCMI"], "gate_tn")]
-            xr = (array.left + array.right - width) / 2
-            for a, b in sorted(rows):
-                if xr < b + 2.0 and xr + width > a - 2.0:
-                    xr = b + 2.0
-            x0, x1 = draw_row(canvas, specs, lower, long_upper, xr, row_y)
-            rows.append((x0, x1))
-            width = x1 - x0
+            x0, x1 = draw_row(canvas, specs, lower, long_upper, snap(start[array]), row_y)
             right_end = max(right_end, x1)
             for net in (f"TP{k}", f"TN{k}"):
                 xt, yt = labels[(net, TM1[0])]
                 plate_tap(top, wiring, net, xt, yt, lower[net], field_m5)
                 wiring.hline(net, lower[net], xt, (x0 + x1) / 2)
+
+            # VSS lines beside both taps, ending on the tier's outer shield
+            # The TP lines start past the tap's Metal4 pad, and the TN lines
+            # beyond the P row, where the TN tap passes the FINP drops.
+            tie = shields[0] if t == 0 else shields[2]
+            outward = -1 if t == 0 else 1
+            p_row = array.ys[1] if t == 0 else array.ys[0]
+            tp_x, tp_y = labels[(f"TP{k}", TM1[0])]
+            tn_x, _ = labels[(f"TN{k}", TM1[0])]
+            for x, guard, y_start in ((tp_x, TP_GUARD, tp_y - outward * 0.6),
+                                      (tn_x, TN_GUARD, p_row + outward * 2.0)):
+                for side in (-1, 1):
+                    wiring.vline("VSS", x + side * guard, y_start, tie)
+                    wiring.via3(x + side * guard, tie)
     for net, y in list(long_lower.items()) + list(long_upper.items()):
         wiring.hline(net, y, bus_x[net], right_end, width=TRUNK)
         wiring.via3(bus_x[net], y)
         taps[net].append(y)
+
+    # tier shields over the whole field width
+    field_right = max(array.right for array in groups)
+    for y in shields:
+        wiring.hline("VSS", y, bus_x["VSS"], field_right, width=TRUNK)
+        wiring.via3(bus_x["VSS"], y)
+        taps["VSS"].append(y)
 
     # phi1e inverter above the MDAC switch row
     inv_x, inv_y = row_left + 2.0, mdac_top + 4.0

@@ -428,6 +428,334 @@ a copy of the project whose sampler has a layout key.
        plate and gate-net capacitances are still 3 to 9 times the
        estimates.
 
+1.1 Shields between the flash tiers
+-----------------------------------
+
+The two-tier floorplan coupled the flash comparators to each other. In
+the switch band the top-plate tracks of the two tiers ran side by side at a
+0.5 um pitch, the lower tier's HP tracks ran 0.61 um from the upper tier's TN
+tracks, and the upper tier's taps crossed the lower tier's tracks. Each TN tap
+also ran through the P row of its group, 0.31 um from a FINP drop. The drive
+plates move by 0.5 V when PHI1 falls, after the top plates float, so each trip
+followed its neighbours' drive.
+
+The band now holds three VSS shields, Metal3 lines 0.38 um wide that run over
+the whole width of the field and are tied to the VSS bus. Going up from the
+lower HP track, the first shield, the lower tier's TN and TP tracks, the second
+shield, the upper tier's TN and TP tracks and the third shield follow, with
+VCMI above it. Each tier's taps therefore end on their own tracks and cross
+none of the other tier's. Every top-plate tap runs in the first gap between
+columns from the end of its bus, so both taps of a group are symmetric about
+its axis, and a Metal4 VSS line runs on each side of it. The lines beside a TP
+tap start past the tap's Metal4 pad, those beside a TN tap start 2 um beyond
+the centre of the P row, and both pairs end on a Via3 onto the tier's outer
+shield. The switch rows are centred under their groups, and two rows that
+would overlap share the shift. The tier gap grew from 10.5 to 12.3 um to hold
+the shields.
+
+A TN tap crosses one row more than its TP tap, and the latch's common-mode kick
+turns any difference between the two plate capacitances of a comparator into
+an offset. In the runs below the trips moved by about 1.5 to 2.5 mV for each
+fF by which TNk exceeded TPk. The two sides are evened out in three ways. The
+lines beside a TP tap sit 0.25 um from it and those beside a TN tap 0.34 um
+(0.21 um from the bottom-plate drops), and the TN lines leave the N row out.
+Each TN track also sits farther from its shield than its TP track, 0.36 against
+0.26 um in the lower tier and 0.34 against 0.29 um in the upper tier.
+
+The extracted couplings between nets of different comparators, and between each
+flash bus and the top plates of the other side, are given in the following
+table. Both drawings were extracted by `signoff extract`, and every pair that
+reaches 0.05 fF in either of them is listed. The targets are under 0.2 fF from
+a drive plate to another comparator's top plate and under 0.9 fF between top
+plates of different comparators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling
+     - Unshielded (fF)
+     - Shielded (fF)
+   * - HP1 to TN4
+     - 1.735
+     - 0.001
+   * - HP3 to TN6
+     - 1.449
+     - 0.000
+   * - HP2 to TN5
+     - 1.291
+     - 0.000
+   * - HP3 to TP6
+     - 0.146
+     - 0.000
+   * - HP1 to TP5
+     - 0.095
+     - 0.002
+   * - HP2 to TP6
+     - 0.095
+     - 0.002
+   * - HP6 to TP3
+     - 0.063
+     - 0.001
+   * - TN1 to TP4
+     - 3.822
+     - 0.005
+   * - TN3 to TP6
+     - 3.798
+     - 0.000
+   * - TN2 to TP5
+     - 2.384
+     - 0.000
+   * - TN2 to TN5
+     - 0.674
+     - 0.023
+   * - TN1 to TN4
+     - 0.481
+     - 0.023
+   * - TN6 to TP3
+     - 0.469
+     - 0.048
+   * - TN4 to TP1
+     - 0.462
+     - 0.037
+   * - TN5 to TP2
+     - 0.440
+     - 0.023
+   * - TP3 to TP6
+     - 0.387
+     - 0.000
+   * - FINP to TN5
+     - 2.045
+     - 0.088
+   * - FINP to TN3
+     - 1.926
+     - 0.090
+   * - FINP to TN1
+     - 1.926
+     - 0.090
+   * - FINP to TN2
+     - 1.926
+     - 0.090
+   * - FINP to TN4
+     - 1.803
+     - 0.087
+   * - FINP to TN6
+     - 1.690
+     - 0.087
+   * - FINN to TP1 to TP6, each
+     - 0.025
+     - 0.025
+
+Each FINN to TPk coupling stays at 0.025 fF, so the P and N halves of the
+flash buses now differ by 0.06 to 0.07 fF where they differed by 1.7 to 2.0 fF.
+The largest coupling left between different comparators is 0.048 fF (TN6 to
+TP3), under a tenth of the 0.9 fF target.
+
+The shields add load to the top plates and to FINP. The total extracted
+capacitance on the flash nets is given in the following table, and TNk minus
+TPk is given for each comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Unshielded (fF)
+     - Shielded (fF)
+   * - FINP
+     - 171.99
+     - 179.78
+   * - FINN
+     - 166.68
+     - 164.56
+   * - TP1
+     - 26.33
+     - 30.40
+   * - TP2
+     - 24.53
+     - 28.06
+   * - TP3
+     - 21.00
+     - 25.53
+   * - TP4
+     - 23.19
+     - 27.90
+   * - TP5
+     - 24.02
+     - 30.36
+   * - TP6
+     - 28.13
+     - 32.66
+   * - TN1
+     - 29.28
+     - 30.63
+   * - TN2
+     - 26.03
+     - 28.28
+   * - TN3
+     - 24.84
+     - 26.06
+   * - TN4
+     - 23.68
+     - 28.47
+   * - TN5
+     - 25.43
+     - 30.71
+   * - TN6
+     - 26.02
+     - 32.99
+   * - TN1 minus TP1
+     - +2.96
+     - +0.23
+   * - TN2 minus TP2
+     - +1.50
+     - +0.22
+   * - TN3 minus TP3
+     - +3.84
+     - +0.53
+   * - TN4 minus TP4
+     - +0.50
+     - +0.57
+   * - TN5 minus TP5
+     - +1.41
+     - +0.35
+   * - TN6 minus TP6
+     - -2.12
+     - +0.33
+
+Inside each comparator HPk to TPk and HNk to TNk agree within 0.07 fF, and
+TPk and TNk to VCMI within 0.12 fF. The input units differ most, with 5.36 to
+5.38 fF from TPk to FINP and 5.71 fF from TNk to FINN. FINP carries 15.2 fF
+more than FINN, because the lines beside the taps run next to FINP drops and
+none runs next to a FINN drop. At tt the flash path's charge-equivalent delay
+grows by about 3.5 ps on FINP (447 ohm of RSF times 7.8 fF), falls by 0.9 ps on
+FINN and grows by 4 ps on the top plates (923 ohm of Rtop times 4.1 fF on
+average), which moves the aperture by about 0.07 mV at 13.7 mV/ns. The sine
+bench was not run on the shielded drawing.
+
+The comparator figures of the three versions are given in the following table.
+Each column is one run of
+`signoff sim signoff/bidfront.toml comparator --corner tt --samples 20 -j 3`,
+which runs the nominal sample for flash_plate_settling and the 20 seeds for
+comparator_offset. The schematic column ran the sampler schematic with its
+estimated loads (commit c60de16), and the two drawing columns ran the merged
+extraction of each drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at tt
+     - Schematic
+     - Unshielded, extracted
+     - Shielded, extracted
+   * - Offset of comparator 1, nominal (mV)
+     - -2.98
+     - -14.96
+     - -0.94
+   * - Offset of comparator 2, nominal (mV)
+     - -1.00
+     - -9.00
+     - -1.00
+   * - Offset of comparator 3, nominal (mV)
+     - -0.94
+     - -10.95
+     - -0.95
+   * - Offset of comparator 4, nominal (mV)
+     - +0.97
+     - +21.02
+     - +0.98
+   * - Offset of comparator 5, nominal (mV)
+     - +1.00
+     - +13.00
+     - +1.00
+   * - Offset of comparator 6, nominal (mV)
+     - +0.99
+     - +13.00
+     - -1.00
+   * - flash_plate_settling, nominal (mV)
+     - 0.0043
+     - 0.0076
+     - 0.0052
+   * - Largest offset magnitude, mean of 20 seeds (mV)
+     - 16.18
+     - 30.30
+     - 20.88
+   * - Largest offset magnitude, sigma of 20 seeds (mV)
+     - 5.14
+     - 6.91
+     - 5.95
+   * - comparator_offset, mean + 3 sigma (mV)
+     - 31.60
+     - 51.03
+     - 38.72
+
+The shields remove the coupled shifts. Against the unshielded drawing, seed by
+seed, the trips move by +13.1, +8.5, +10.3, -20.6, -11.5 and -13.8 mV on
+average, with 1.0 to 2.7 mV of spread, and the random part of the offsets is 4%
+larger (pooled slope of the centred offsets over the same 20 seeds), in line
+with the extra plate load. The unshielded drawing now reads 51.0 mV with the
+merged extraction, over the 50 mV row, where the run of the second landing's
+review (bidfront design review of the architecture plan, Section 5) read 48.6
+mV on the extraction of its time. Against the schematic, seed by seed, the
+shielded trips differ by +0.2, -0.9, -1.1, +0.1, -0.3 and -3.4 mV on average,
+while the random part is 30% larger (23% on the unshielded drawing). The drawn
+top plates carry 25.5 to 33.0 fF of wiring capacitance where the schematic
+estimated 3 fF, so the latch offset reaches the input multiplied by more. The
+comparator_offset figure therefore stays 7.1 mV over the schematic's 31.6 mV,
+and the aim of coming within 3 mV of it is missed. The shields cannot close
+that gap, because it is set by the plate load, which they raise by about 5%.
+
+The failures met while the shields were drawn are given in the following
+table. Each figure is a nominal comparator run at tt on the extraction of that
+drawing (`--samples 0`), made by hand in a copy of the project. The bench
+finds each trip to within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Failure and cause
+     - Fix
+   * - Two band shields and VSS lines along the whole length of every TN tap
+       met the coupling targets (0.004 fF from a drive plate, 0.029 fF between
+       top plates, 0.086 fF from FINP to TNk), but the trips moved by -9.0,
+       -9.0, -11.0, -19.0, -19.0 and -15.0 mV. TNk carried 1.7 to 7.6 fF more
+       than TPk, and the upper TP tracks ran beside VCMI (4.6 to 7.5 fF
+       against 0.6 to 1.9 fF on TN).
+     - A third shield under VCMI, and the plate capacitances evened out.
+   * - Without the lines beside the taps FINP coupled 1.05 fF to each TNk
+       against 0.025 fF from FINN to TPk, and TP6 carried 5.1 fF more than
+       TN6, because its switch row sat 14 um off the group's axis and its
+       track ran 28 um longer. The first switch row was placed as if it had no
+       width, 2.7 um off its group's axis. The trips moved to -3, -3, -3, -1,
+       -1 and +5 mV.
+     - Rows centred with their real width, and VSS lines beside the taps.
+   * - Lines beside the TN taps from beyond the P row alone left TNk 3.4 to
+       5.3 fF over TPk (except TN6, 0.3 fF under), and the trips moved to -5,
+       -5, -7, -11, -13 and -7 mV.
+     - Taps in column gaps with lines on both sides of the TP taps as well.
+   * - Lines along the whole TN taps, with lines beside the TP taps and the
+       rows centred, left TNk 2.6 to 3.3 fF over TPk, and the trips moved to
+       -9, -7, -7, -3, -3 and -3 mV. From beyond the P row the lines left
+       0.9 to 1.6 fF and -3, -3, -3, -1, +1 and -1 mV.
+     - TN tracks farther from their shields than TP tracks, which left 0.1
+       to 0.45 fF and -1, -1, -1, +1, +1 and -1 mV.
+   * - With the tier gap at 12.3 um the TopVia1 that joins the dummy plates'
+       TopMetal1 and Metal5 fell on a dummy unit of the upper tier, and the
+       extraction match failed with VSS open.
+     - The TopVia1 sits halfway between the two tiers' dummy rows, where the
+       shared column holds no unit.
+   * - The kit's KLayout DRC deck found 12 M4.b violations, because the lines
+       beside each TP tap ran 0.20 um from the tap's half-width Metal4 pad.
+     - The TP lines start past the pad. This is the shielded drawing of the
+       tables above, with TNk 0.2 to 0.6 fF over TPk.
+
+The shielded drawing has no violation in the kit's KLayout DRC deck (run on one
+thread, density rules left to chip level), and `signoff extract` matched it to
+the schematic. `python3 -m bidfront.coupling build/extracted/sampler.spice`
+prints its coupling table, the plate loads and the worst couplings.
+
 2. Open failures
 ================
 

@@ -293,3 +293,103 @@ given in the following table.
      - T(2k-2) + T(2k-1) - 1 with T0 to T5.
      - forced-code checks of the sine and ramp benches, which fail when T
        does not show the forced code. In place.
+
+5. Review of the second landing
+===============================
+
+The second landing, with the first drawn sampler kept outside the check, was
+read with its extraction net by net and with the stage benches run on it.
+Its findings, the fix made and the run that shows it are given in the
+following table. The runs named are on the joined extraction of the drawn
+sampler unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - The overstress row held every sampler device to the supply plus
+       50 mV for a wrong reason. The kit rates its low-voltage MOS for VGS
+       up to 1.65 V (SG13G2 Process Specification, Sections 2.1 to 2.3), and
+       the bootstraps peaked at 1.39 to 1.50 V on the schematic.
+     - serious
+     - A project row of the sampler's own configuration holds every sampler
+       device to 1.65 V from its gate to either channel terminal and across
+       its channel, and gates. The supply-plus-50 mV row keeps its limit,
+       with its true reason, and carries its three recorded attempts as
+       out of reach.
+     - overstress bench of signoff/sampler.toml at every corner.
+       KIT_RATING_STATUS
+   * - D2
+     - The PHI1E gate trunks reach the MDAC and flash top-plate switches
+       through unequal lengths, and the extraction holds capacitance only,
+       so no bench sees their skew.
+     - serious
+     - The sampler's layout key is in, and the rows on the extraction
+       decide what is redrawn. The skew estimate from the drawn lengths
+       belongs to the redraw.
+     - settling_error and aperture_mismatch on the extraction at every
+       corner, met (README, Section 2). The skew estimate is open for the
+       redraw.
+   * - D3
+     - The flash tiers coupled to each other (HP1 to TN4 1.73 fF, TN1 to
+       TP4 3.82 fF), and comparator_offset read 48.6 mV on the extraction
+       against 31.6 mV on the schematic.
+     - serious
+     - Grounded shields between the tiers of the flash field (design notes,
+       Section 1).
+     - comparator bench, 20 seeds, on the extraction. SHIELD_STATUS
+   * - D4
+     - The overstress deck found no operating point on the extraction at
+       reltol 3e-4, because Magic writes every finger as a device of its
+       own.
+     - serious
+     - layout/merge.py joins the fingers again in the build, and every bench
+       simulates that netlist, which signoff matches against the schematic.
+     - overstress and comparator benches at every corner find their start.
+       Fixed.
+   * - D5
+     - The extraction loads the matched paths unevenly, and the aperture was
+       read with the schematic's top-plate constants.
+     - minor
+     - The sine bench takes each top plate's charge share from the
+       simulated netlist. The SF boost capacitor went from 150 to 390 fF,
+       because with the extracted gate net and FIN bus the flash path lagged
+       by 0.46 ns at tt and 1.46 ns at ss_hot, where aperture_mismatch read
+       20.4 mV against 12 mV.
+     - sine bench at every corner. APERTURE_STATUS
+   * - D6
+     - The same check took 222 to 601 CPU-minutes on different machines,
+       and the extraction adds devices to every deck.
+     - serious
+     - The startup bench runs 16 cycles after its ramp in place of 40, and
+       the joined extraction has the schematic's 86 devices.
+     - the README's table from the check's own clean-clone run. COST_STATUS
+   * - D7
+     - The plan's timing table and latch budget disagreed with the clock
+       generator and the text.
+     - minor
+     - Corrected in the plan. Nothing in the design changed.
+     - reading the plan. Closed.
+   * - D8
+     - On the extraction the two cycles of forced code 6 differed by
+       0.316 mV, because the held input left its threshold before the
+       PHI2E fall and the input trunks couple to the MDAC bottom plates.
+     - serious
+     - The held input moves after the PHI2E fall of each last forced cycle.
+       The coupling is recorded (design notes, Section 1) and is removed by
+       the redraw.
+     - sine and ramp forced-code checks on the extraction at every corner,
+       met. The slope run at tt reads SLOPE_FIGURE, on the pending list
+       until the redraw.
+   * - D9
+     - The P and N halves of the drawing are not mirror images, and the
+       extracted PSRR at tt fell by about 11 dB.
+     - minor
+     - The mirrored redraw.
+     - psrr bench on the extraction at every corner. PSRR_STATUS

@@ -632,6 +632,18 @@ fall, divided by the slope.
        with VSS lines on both sides of TMP and TMN. TMP and TMN then couple
        5.22 and 5.24 fF to VCMI, and the two cycles of a code differ by
        0.039 mV at most at ss_cold (short run).
+   * - With the flash tiers shielded the nominal trips came back within the
+       bench's 1 mV steps, but comparator_offset read 38.7 mV at tt over its
+       20 seeds (Section 1.1) against 31.6 mV on the schematic. Each drawn
+       top plate carries 25.5 to 33 fF of wiring against the schematic's
+       3 fF, which raises (Cin + Cth + Cpar)/Cin, the factor by which a
+       latch offset reaches the input, by about a fifth.
+     - The StrongARM input pair went from 4/0.26 um to 8/0.26 um in four
+       fingers (2.08 um2 a device), with the neutralising dummies at 4 um to
+       match its drain overlap. The latch delay table gives 621 against
+       659 ps at 3.5 mV and ss_cold. comparator_offset then read 31.0 mV at
+       tt over the 20 seeds on the shielded extraction (a signoff sim run,
+       with every seed's six offsets within -23 and +21 mV).
 
 1.1 Shields between the flash tiers
 -----------------------------------

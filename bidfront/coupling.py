@@ -6,10 +6,11 @@ import re
 import sys
 from collections import defaultdict
 
+from bidfront.measure import spice_number
+
 PLATE       = re.compile(r"(TP|TN|HP|HN)([1-6])")
 TOP_PLATES  = [f"T{side}{k}" for side in "PN" for k in range(1, 7)]
 LOADED      = ["FINP", "FINN"] + TOP_PLATES
-SCALE       = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class CouplingError(ValueError):
@@ -21,11 +22,8 @@ class CouplingError(ValueError):
 # ==============================================================================
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text.strip().lower())
-    if not match:
-        raise CouplingError(f"unreadable capacitance {text!r}")
     try:
-        farads = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+        farads = spice_number(text)
     except ValueError:
         raise CouplingError(f"unreadable capacitance {text!r}") from None
     if not farads > 0:

@@ -575,6 +575,61 @@ a copy of the project whose sampler has a layout key.
        36 s). The joined netlist is built by make extraction and is the
        sampler that every bench simulates.
 
+The wiring capacitance of the drawn sampler, net class by net class, is
+given in the following table against the loads that the schematic carried
+before it was drawn. Each figure is the sum of the extracted capacitors on
+the net, read from the joined extraction of the shielded drawing that the
+check simulates (make extraction), 1,906 fF in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Net class
+     - P side (fF)
+     - N side (fF)
+     - Estimated (fF)
+   * - input trunks INP, INN
+     - 115.7
+     - 113.0
+     - 30
+   * - MDAC bottom plates BP1 to BP4, BN1 to BN4
+     - 30.3 to 37.2
+     - 28.3 to 34.7
+     - 10.5
+   * - MDAC top plates TMP, TMN
+     - 45.7
+     - 46.0
+     - 10
+   * - flash buses FINP, FINN
+     - 179.8
+     - 164.6
+     - 27
+   * - flash top plates TP1 to TP6, TN1 to TN6
+     - 25.5 to 32.7
+     - 26.1 to 33.0
+     - 3
+   * - drive plates HP1 to HP6, HN1 to HN6
+     - 6.1 to 15.1
+     - 6.1 to 11.9
+     - 2.1 to 2.6
+   * - SM gate nets
+     - 68.5
+     - 67.7
+     - 5
+   * - SF gate nets
+     - 54.0
+     - 55.0
+     - 3
+   * - top-plate gate nets gate_tp, gate_tn
+     - 96.7
+     - 101.0
+     - 30
+   * - PHI1E inverter output
+     - 42.2
+     -
+     - 10
+
 The failures met while the joined extraction went into every bench are
 given in the following table. The sine runs are `signoff sim` runs of the
 sine bench on the extraction. The short runs are the deck that signoff wrote

@@ -62,9 +62,10 @@ xc2   zn    OUTN  cap_cmim  w=22.3u  l=22.3u                        $ matched to
 * The Miller capacitors lose the last residue through this short and the
 * output short in series, so the two set the memory from cycle to cycle. At
 * 4u/8u each they left 4e-4 of a 0.5 V residue step in the next cycle at
-* ss_cold (a 6 ns loop in 49 ns of track).
-xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=12u    l=0.13u  ng=6   $ 3.3 kohm with xm17 at ss_cold
-xm17  s1p   PHI1B s1n   VDD  sg13_lv_pmos  w=24u    l=0.13u  ng=12  $ transmission gate, s1 sits near mid-rail
+* ss_cold (a 6 ns loop in 49 ns of track), and at 12u/24u 2.3e-4 on the
+* extracted sampler, over the benches' 0.1 mV between two cycles of a code.
+xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=24u    l=0.13u  ng=12  $ 1.7 kohm with xm17 at ss_cold
+xm17  s1p   PHI1B s1n   VDD  sg13_lv_pmos  w=48u    l=0.13u  ng=24  $ transmission gate, s1 sits near mid-rail
 
 * The load gates are also tied to the first-stage outputs in PHI1, which makes
 * the loads plain diodes for a moment. The sense node otherwise keeps a wrong

@@ -49,9 +49,10 @@ says that it is still open.
      - serious
      - Both networks' PHI1E top-plate switches and the PHI1E tree are in the
        sampler cell, ratioed 15 to 1 a comparator.
-     - sine bench aperture_mv. Met on the schematic. The first drawn
-       sampler holds both networks' switches and the PHI1E tree, but it is
-       not yet in the check (open).
+     - sine bench aperture_mv. The drawn sampler holds both networks'
+       switches and the PHI1E tree, and every bench simulates its
+       extraction, so aperture_mismatch is read on the extracted network
+       (README, Section 2).
    * - R4
      - At ss_cold an NMOS top-plate switch at VCMI with its gate at VDD has
        0.38 V of drive, a 6 ns time constant, unratioed against the flash.
@@ -215,9 +216,10 @@ that shows it are given in the following table.
      - Not fixed yet. The overstress bench prints the worst |VGS|, |VGD| or
        |VDS| of every sampler device less the supply, and three bootstrap
        rearrangements were tried (design notes, Section 1).
-     - overstress bench at every corner, project row sampler_overstress.
-       Open: 182 mV (ff_cold) to 411 mV (ss_cold) over the supply against
-       50 mV, on the pending list.
+     - overstress bench at every corner, project row sampler_overstress,
+       now in the sampler's own configuration on the extraction. Open and
+       recorded as out of reach after three attempts, on the pending list;
+       the kit-rating row that D1 added is met (Section 5).
    * - F5
      - The status cells of R10 to R12 carried a copied sentence.
      - minor

@@ -681,12 +681,22 @@ fall, divided by the slope.
        differential step at TMP and TMN. The VCMI track lay beside TMP, and
        the long VCMI drops of xtmp ran beside its TMP drops.
      - A VSS line between VCMI and TMP left 8.6 against 5.4 fF and
-       0.142 mV. Shorts of twice the width in the OTA and the output reset
-       gave 0.084 mV on the first extraction and were not kept. VCMI took
-       the track next to the switches, so its drops are short and equal,
-       with VSS lines on both sides of TMP and TMN. TMP and TMN then couple
-       5.22 and 5.24 fF to VCMI, and the two cycles of a code differ by
-       0.039 mV at most at ss_cold (short run).
+       0.142 mV. VCMI then took the track next to the switches, so its
+       drops are short and equal, with VSS lines on both sides of TMP and
+       TMN. TMP and TMN couple 5.22 and 5.24 fF to VCMI, and the first two
+       forced codes then differed by 0.039 mV at most at ss_cold (short
+       run).
+   * - The clean-clone check of commit 66aa6b4 still failed the forced-code
+       check at ss_cold in the sine and ramp benches, by 0.117 mV. The
+       short run had covered the first two thresholds only, and the
+       difference grows with the held threshold, 0.039, 0.067, 0.080, 0.104
+       and 0.117 mV after the five positive residue steps. The OTA's
+       first-stage and output shorts, which clear the Miller capacitors in
+       track, still left 2.3e-4 of each step in the next cycle.
+     - Both shorts at twice the width (24/48 um) brought the 28 cycles of
+       the same record, rerun by hand from that check's deck, to 0.046 mV
+       at most at ss_cold, and at three times the width to 0.032 mV. The
+       OTA and the output reset now use twice the width.
    * - With the flash tiers shielded the nominal trips came back within the
        bench's 1 mV steps, but comparator_offset read 38.7 mV at tt over its
        20 seeds (Section 1.1) against 31.6 mV on the schematic. Each drawn
@@ -698,7 +708,12 @@ fall, divided by the slope.
        match its drain overlap. The latch delay table gives 621 against
        659 ps at 3.5 mV and ss_cold. comparator_offset then read 31.0 mV at
        tt over the 20 seeds on the shielded extraction (a signoff sim run,
-       with every seed's six offsets within -23 and +21 mV).
+       with every seed's six offsets within -23 and +21 mV). The plate
+       settling of comparator 6 at ss_cold, its nominal sample, then read
+       0.547 mV before PHIC in the clean-clone check of 66aa6b4 against
+       0.051 mV on the schematic, inside the 1 mV row but with half of its
+       margin gone. The larger pair's gate and kick load the floating top
+       plates, and the cause has not been separated further.
 
 1.1 Shields between the flash tiers
 -----------------------------------
@@ -1031,17 +1046,17 @@ prints its coupling table, the plate loads and the worst couplings.
 2. Open failures
 ================
 
-Four failures are open. No sampler bootstrap yet keeps every device within
+The following failures are open. No sampler bootstrap yet keeps every device within
 the supply plus 50 mV (Section 1), so the sampler_overstress row of the
 sampler's own configuration stands on the pending list with its figures on
 the extraction, recorded as out of reach. Every device stays within the
-kit's rating of 1.65 V, with 1.52 V at most at ff_cold. The plan's noise
-budget for the OTA (90 uV rms, input-referred) is missed: the .noise
-estimate of the ota bench is 112 uV at tt now that the loop includes the
-amplify-phase switches and the back end's sampling switches, against 103 uV
-without them. The check keeps gear integration at reltol 3e-4, the only
-setting that has run every stage bench without a time-step stop, and its
-cost follows the machine: 222 CPU-minutes in the latest clean-clone check
-and 462 and 601 in two earlier ones. The drawn sampler is in the check, but
-its gate_tp and gate_tn trunks still reach the MDAC and flash top-plate
-switches through unequal lengths of wire (Section 1).
+kit's rating of 1.65 V. The plan's noise budget for the OTA (90 uV rms,
+input-referred) is missed: the .noise estimate of the ota bench is 111 uV at
+tt with the amplify-phase switches and the back end's sampling switches in
+the loop. The check keeps gear integration at reltol 3e-4, the only setting
+that has run every stage bench without a time-step stop, and its cost
+follows the machine (README, Section 5). The drawn sampler still couples its
+input trunks to the MDAC bottom plates, so an input that moves in the
+amplify phase moves the residue (Section 1), and its P and N halves are not
+mirror images, so its PSRR on the extraction lies under the schematic's.
+Both are left to the redraw of the sampler.

@@ -325,8 +325,9 @@ sampler unless they say otherwise.
        its channel, and gates. The supply-plus-50 mV row keeps its limit,
        with its true reason, and carries its three recorded attempts as
        out of reach.
-     - overstress bench of signoff/sampler.toml at every corner.
-       KIT_RATING_STATUS
+     - overstress bench of signoff/sampler.toml at every corner. Met: 1.25
+       (ss_hot) to 1.52 V (ff_cold). The supply-plus-50 mV row reads 175 to
+       206 mV and stands out of reach on the pending list.
    * - D2
      - The PHI1E gate trunks reach the MDAC and flash top-plate switches
        through unequal lengths, and the extraction holds capacitance only,
@@ -345,7 +346,13 @@ sampler unless they say otherwise.
      - serious
      - Grounded shields between the tiers of the flash field (design notes,
        Section 1).
-     - comparator bench, 20 seeds, on the extraction. SHIELD_STATUS
+     - comparator bench, 20 seeds, on the extraction. Fixed: the worst
+       drive-plate coupling to another comparator's top plate is 0.002 fF
+       and the worst between top plates 0.048 fF, and the nominal trips lie
+       within the bench's 1 mV steps. The drawn top-plate load still raised
+       the 20-seed figure to 38.7 mV, so the comparator's input pair was
+       doubled, and comparator_offset reads 31.0 mV against 31.6 mV on the
+       schematic. The plan's 28 mV budget stays on the pending list.
    * - D4
      - The overstress deck found no operating point on the extraction at
        reltol 3e-4, because Magic writes every finger as a device of its
@@ -364,14 +371,19 @@ sampler unless they say otherwise.
        because with the extracted gate net and FIN bus the flash path lagged
        by 0.46 ns at tt and 1.46 ns at ss_hot, where aperture_mismatch read
        20.4 mV against 12 mV.
-     - sine bench at every corner. APERTURE_STATUS
+     - sine bench at every corner. Met: 1.41 (ff_cold) to 2.43 mV (ss_hot)
+       against the plan's 6 mV budget and the 12 mV row. The statement of
+       (RS + Rtop) C with the extracted loads belongs to the redraw.
    * - D6
      - The same check took 222 to 601 CPU-minutes on different machines,
        and the extraction adds devices to every deck.
      - serious
      - The startup bench runs 16 cycles after its ramp in place of 40, and
        the joined extraction has the schematic's 86 devices.
-     - the README's table from the check's own clean-clone run. COST_STATUS
+     - the README's table from the check's own clean-clone run. Met in
+       the clean-clone check of 6a815f0: 263 CPU-minutes and 38 minutes on
+       eight cores. The margin holds only on a machine as fast as that
+       run's (README, Section 5).
    * - D7
      - The plan's timing table and latch budget disagreed with the clock
        generator and the text.
@@ -387,11 +399,15 @@ sampler unless they say otherwise.
        The coupling is recorded (design notes, Section 1) and is removed by
        the redraw.
      - sine and ramp forced-code checks on the extraction at every corner,
-       met. The slope run at tt reads SLOPE_FIGURE, on the pending list
-       until the redraw.
+       met: two cycles of a code agree within 0.087 mV at every corner,
+       after the VCMI track and the OTA's reset shorts were also mended
+       (design notes, Section 1). The slope run at tt reads SLOPE_FIGURE,
+       on the pending list until the redraw.
    * - D9
      - The P and N halves of the drawing are not mirror images, and the
        extracted PSRR at tt fell by about 11 dB.
      - minor
      - The mirrored redraw.
-     - psrr bench on the extraction at every corner. PSRR_STATUS
+     - psrr bench on the extraction at every corner. Open for the redraw:
+       the locked 46 dB holds with 51.8 dB at least, and the 55 dB stretch
+       is missed in 5 of the 8 runs (README, Section 2).

@@ -656,7 +656,8 @@ fall, divided by the slope.
        between the two cycles of a code. The coupling itself stays: an
        input slewing at 13.7 mV/ns in the amplify phase moves the residue at
        PHI2E by 0.178 mV, and leaves 0.083 mV in the next cycle (make slope
-       at tt, the first drawing).
+       at tt, the first drawing), and by 0.189 and 0.085 mV on the shielded
+       drawing of commit 6a815f0.
    * - With the 150 fF SF boost capacitor the flash path lagged the MDAC
        path, and aperture_mismatch read 7.6 mV at tt, 20.4 mV at ss_hot
        against 12 mV and 3.9 mV at ff_cold (sine runs). Against the

@@ -401,7 +401,7 @@ sampler unless they say otherwise.
      - sine and ramp forced-code checks on the extraction at every corner,
        met: two cycles of a code agree within 0.087 mV at every corner,
        after the VCMI track and the OTA's reset shorts were also mended
-       (design notes, Section 1). The slope run at tt reads SLOPE_FIGURE,
+       (design notes, Section 1). The slope run at tt reads 0.189 mV against 0.05 mV,
        on the pending list until the redraw.
    * - D9
      - The P and N halves of the drawing are not mirror images, and the

@@ -1044,6 +1044,17 @@ thread, density rules left to chip level), and `signoff extract` matched it to
 the schematic. `python3 -m bidfront.coupling build/extracted/sampler.spice`
 prints its coupling table, the plate loads and the worst couplings.
 
+The crossing runs of `make crossings` were made once more on the extracted
+sampler of commit 6a815f0, outside the check, with the nominal sample and
+two seeds at each crossing. The OTA read 62.6 to 71.8 dB and 78.7 to
+83.9 deg, settling 0.006 to 0.050 mV, recovery 1 cycle, the largest
+comparator offset of a seed 3 to 21 mV, and the overstress 168 to 209 mV over
+the supply with 1.52 V at most. Two cases failed and are not mended. The
+plate settling of comparator 6 read 4.40 mV before PHIC at ss_cold with seed
+2, against the 1 mV row, and three overstress runs with mismatch at ss with
+bcs and ff with wcs passives stopped in their operating point. Both stand on
+the pending list.
+
 2. Open failures
 ================
 

@@ -37,7 +37,7 @@ xfnp  BN4  PHI2B  OUTN  VDD  sg13_lv_pmos  w=32u  l=0.13u  ng=16
 * Output reset in track
 * ------------------------------------------------------------------------------
 * Shorting the outputs clears the last residue; the CMFB holds the common mode.
-xrsn  OUTP  PHI1   OUTN  VSS  sg13_lv_nmos  w=24u l=0.13u  ng=12  $ twice the 12u of the first cut, with the OTA's s1 short
+xrsn  OUTP  PHI1   OUTN  VSS  sg13_lv_nmos  w=24u l=0.13u  ng=12  $ twice the earlier 12u, with the OTA's s1 short
 xrsp  OUTP  PHI1B  OUTN  VDD  sg13_lv_pmos  w=48u l=0.13u  ng=24  $ clears the Miller charge inside the track
 
 * ------------------------------------------------------------------------------

@@ -64,7 +64,7 @@ xc2   zn    OUTN  cap_cmim  w=22.3u  l=22.3u                        $ matched to
 * 4u/8u each they left 4e-4 of a 0.5 V residue step in the next cycle at
 * ss_cold (a 6 ns loop in 49 ns of track), and at 12u/24u 2.3e-4 on the
 * extracted sampler, over the benches' 0.1 mV between two cycles of a code.
-xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=24u    l=0.13u  ng=12  $ twice the 12u of the first cut, half its resistance
+xm16  s1p   PHI1  s1n   VSS  sg13_lv_nmos  w=24u    l=0.13u  ng=12  $ twice the earlier 12u, half its resistance
 xm17  s1p   PHI1B s1n   VDD  sg13_lv_pmos  w=48u    l=0.13u  ng=24  $ transmission gate, s1 sits near mid-rail
 
 * The load gates are also tied to the first-stage outputs in PHI1, which makes

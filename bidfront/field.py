@@ -52,8 +52,9 @@ def solve(values):
     """Trip shift of each comparator and the delay of each path, V and s.
 
     Each plate difference is a straight line in the held input. A comparator
-    trips where its line crosses zero, and the ramp cycle's reading, mapped
-    back through the same line, is the value that the path sampled.
+    trips where its line crosses zero, the MDAC line's zero is the input that
+    leaves no residue at code 3, and the ramp cycle's reading, mapped back
+    through the same line, is the value that the path sampled.
     """
     plates = values[:, 4:]
     low, high = plates[0], plates[1]
@@ -70,8 +71,9 @@ def solve(values):
         raise FieldError("the input does not ramp in the last cycle")
     flash = float(np.mean(sampled[1:][list(NEAREST)]))
     figures = {f"shift{k}": float(trips[k] - THRESHOLDS[k - 1]) for k in range(1, 7)}
-    figures["delay_mdac"] = float(source - sampled[0]) / slope
-    figures["delay_flash"] = float(source - flash) / slope
+    figures["offset"] = float(offsets[0] / gains[0])
+    figures["delay_mdac"] = float((source - sampled[0]) / slope)
+    figures["delay_flash"] = float((source - flash) / slope)
     return figures
 
 

@@ -19,7 +19,7 @@ module bidfront_model (
   real vr, c1, c2, c3, c4, cp;
   real gain, cubic, tau, window, noise;
   real trip [1:6];
-  real delay_mdac, delay_flash;
+  real delay_mdac, delay_flash, offset;
 
   integer seed;
   integer noise_on;
@@ -62,6 +62,7 @@ module bidfront_model (
           "trip6":       trip[6]     = value;
           "delay_mdac":  delay_mdac  = value;
           "delay_flash": delay_flash = value;
+          "offset":      offset      = value;
           default: begin
             $display("bidfront_model: unknown parameter %0s in %s", name, path);
             $fatal(1);
@@ -70,8 +71,8 @@ module bidfront_model (
       end
     end
     $fclose(file);
-    if (found != 19) begin
-      $display("bidfront_model: %0d of 19 parameters in %s", found, path);
+    if (found != 20) begin
+      $display("bidfront_model: %0d of 20 parameters in %s", found, path);
       $fatal(1);
     end
     if (gain <= 0.0 || tau <= 0.0 || c4 <= 0.0) begin
@@ -125,8 +126,8 @@ module bidfront_model (
     logic [5:0] flash, code;
     integer     d1, d2, d3, k;
 
-    // two paths with their own delay
-    vm = vin - slope * delay_mdac;
+    // two paths with their own delay, the MDAC with its offset
+    vm = vin - slope * delay_mdac + offset;
     vf = vin - slope * delay_flash;
     n  = (noise_on != 0) ? noise * normal() : 0.0;
 

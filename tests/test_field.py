@@ -11,7 +11,7 @@ from bidfront.measure import THRESHOLDS
 SLOPE = 13.7e6
 
 
-def readings(shifts, delay_mdac, delay_flash, gains=None):
+def readings(shifts, delay_mdac, delay_flash, gains=None, offset=0.0):
     """Three cycles of a field whose lines and delays are known."""
     gains = np.full(6, 0.55) if gains is None else np.asarray(gains)
     trips = THRESHOLDS + np.asarray(shifts)
@@ -20,11 +20,11 @@ def readings(shifts, delay_mdac, delay_flash, gains=None):
     held = [-0.3125, 0.3125]
     rows = []
     for cycle, value in enumerate(held):
-        rows.append([cycle, 50.65 + 100 * cycle, value, value, -0.87 * value]
+        rows.append([cycle, 50.65 + 100 * cycle, value, value, -0.87 * (value + offset)]
                     + list(gains * (value - trips)))
     mdac = source - SLOPE * delay_mdac
     flash = source - SLOPE * delay_flash
-    rows.append([2, 250.65, source, early, -0.87 * mdac] + list(gains * (flash - trips)))
+    rows.append([2, 250.65, source, early, -0.87 * (mdac + offset)] + list(gains * (flash - trips)))
     return np.array(rows)
 
 
@@ -45,6 +45,13 @@ def test_shifts_and_delays_come_back(tmp_path):
         assert figures[f"shift{k}"] == pytest.approx(shift, abs=1e-6)
     assert figures["delay_mdac"] == pytest.approx(0.35e-9, rel=1e-3)
     assert figures["delay_flash"] == pytest.approx(0.47e-9, rel=1e-3)
+
+
+def test_mdac_offset_keeps_its_sign(tmp_path):
+    write(tmp_path / "field.csv", readings(np.zeros(6), 0.35e-9, 0.47e-9, offset=0.002))
+    figures = field.read(tmp_path)
+    assert figures["offset"] == pytest.approx(0.002, abs=1e-7)
+    assert figures["delay_mdac"] == pytest.approx(0.35e-9, rel=1e-3)
 
 
 def test_a_late_flash_path_is_not_read_as_early(tmp_path):

@@ -80,21 +80,17 @@ module calibration_engine #(
       for (int i = 0; i < 6; i++) weight[i] <= 14'd0;
     end else if (!busy) begin
 
-      // start, once after reset
-      if (start && !done) begin
-        busy  <= 1'b1;
-        count <= 7'd0;
-      end
+      // A calibration is started once after reset, so the sequence begins
+      // from the reset values of count, upper, threshold and sum.
+      if (start && !done)
+        busy <= 1'b1;
 
     end else if (!force_en) begin
 
       // start wait
       if (count == 7'(START_WAIT - 1)) begin
-        force_en  <= 1'b1;
-        upper     <= 1'b0;
-        threshold <= 3'd1;
-        sum       <= 15'sd0;
-        count     <= 7'd0;
+        force_en <= 1'b1;
+        count    <= 7'd0;
       end else begin
         count <= count + 7'd1;
       end

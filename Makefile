@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test gds extraction signoff crossings slope tables clean
+.PHONY: deps sim check test gds extraction signoff crossings slope tables calibration reset clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -85,6 +85,32 @@ crossings:
 # phase, one run at tt
 slope: deps extraction
 	$(SIGNOFF) sim crossings/bidfront.toml slope --corner tt
+
+# ------------------------------------------------------------------------------
+# Calibration engine benches in Icarus
+# ------------------------------------------------------------------------------
+# Both compile afresh on every run, so a patched engine is never judged by an
+# older build. A compile or run error, or a log without its figures, fails.
+IVERILOG    ?= iverilog -g2012
+VVP         ?= vvp -n
+ENGINE      := rtl/calibration_engine.sv
+STAGE_MODEL := model/bidfront_model.sv model/backend_model.sv
+CALIBRATION := tests/cases/calibration_typical.params
+
+calibration:
+	@mkdir -p build
+	@$(IVERILOG) -o build/calibration.vvp verify/calibration_tb.sv $(ENGINE) $(STAGE_MODEL)
+	@$(VVP) build/calibration.vvp +params=$(CALIBRATION) +noise=0 > build/calibration.log; \
+	    status=$$?; cat build/calibration.log; \
+	    test $$status -eq 0 && grep -q '^failures = [0-9]' build/calibration.log \
+	        && grep -q '^cycles = [0-9]' build/calibration.log
+
+reset:
+	@mkdir -p build
+	@$(IVERILOG) -o build/reset.vvp verify/reset_tb.sv $(ENGINE)
+	@$(VVP) build/reset.vvp > build/reset.log; \
+	    status=$$?; cat build/reset.log; \
+	    test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' build/reset.log
 
 # ------------------------------------------------------------------------------
 # Sizing tables, slow sweeps kept out of the check

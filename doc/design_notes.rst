@@ -1055,6 +1055,33 @@ plate settling of comparator 6 read 4.40 mV before PHIC at ss_cold with seed
 bcs and ff with wcs passives stopped in their operating point. Both stand on
 the pending list.
 
+1.2 Calibration engine
+----------------------
+
+The calibration engine and its two Icarus benches were built against the
+stage model with noise off and the typed-in parameters of the calibration
+bench. The failures met on the way are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - The reset test read no unknown output on an engine whose output
+       code register was left out of reset. The bench let one CLK rise pass
+       before asserting reset, and at that rise the simulator's if and case
+       took their default branches on unknown state and loaded known values.
+     - Reset is asserted before the first rise. Every register of the engine
+       but the thermometer delay line, each left out of reset in turn,
+       then gives a non-zero count (1 to 94 bits).
+   * - A wait of 11 cycles after each code change put one code of the
+       previous forced code into each average and moved every weight by about
+       4 back-end LSB, while a wait of 12 cycles, the back end's latency, was
+       exact.
+     - The wait stays at 16 cycles. The 11-cycle wait is kept as the planted
+       logic fault.
+
 2. Open failures
 ================
 
@@ -1072,3 +1099,15 @@ input trunks to the MDAC bottom plates, so an input that moves in the
 amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
+
+Sixteen dither levels a sixteenth of an LSB apart bound each average of the
+calibration within about 1/32 back-end LSB of the mean residue, and each
+weight, a difference of two averages, within about 1/16 LSB (0.0625 LSB). The
+calibration bench allows 0.05 LSB. With the bench's own parameters the worst
+weight is 0.040 LSB off, but a sweep of c1 from 149.0 to 151.9 fF in 40 steps,
+made outside the check on a copy of the parameter file, put 2 of the 40 cases
+over 0.05 LSB (0.051 and 0.056 LSB) with a correct engine. A noise-free stage
+can therefore fail the bench by the dither's resolution alone. The
+thermometer delay line of the correction adder cannot show an unknown at the
+outputs, because every weight is zero until the line has been refilled from
+the stage, so the reset test does not see that line left out of reset.

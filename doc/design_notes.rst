@@ -1104,9 +1104,9 @@ Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each
 weight, a difference of two averages, within about 1/16 LSB (0.0625 LSB). The
 calibration bench allows 0.05 LSB. With the bench's own parameters the worst
-weight is 0.040 LSB off, but a sweep of c1 from 149.0 to 151.9 fF in 40 steps,
-made outside the check on a copy of the parameter file, put 2 of the 40 cases
-over 0.05 LSB (0.051 and 0.056 LSB) with a correct engine. A noise-free stage
+weight is 0.038 LSB off, but a sweep of c1 from 149.0 to 151.9 fF in 40 steps,
+made outside the check on a copy of the parameter file, put 3 of the 40 cases
+over 0.05 LSB (0.051 to 0.056 LSB) with a correct engine. A noise-free stage
 can therefore fail the bench by the dither's resolution alone. The
 thermometer delay line of the correction adder cannot show an unknown at the
 outputs, because every weight is zero until the line has been refilled from

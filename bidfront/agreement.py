@@ -93,8 +93,9 @@ def transistor_curve(schedule):
     decks.run(DECK, "agreement", ["bench.raw"])
     try:
         vectors = read(directory / "bench.raw", ["time", "v(clk)", "v(phi2e)", "v(holdp)",
-                                                 "v(holdn)", "v(vin)", "v(t0)", "v(t1)",
-                                                 "v(t2)", "v(t3)", "v(t4)", "v(t5)"])
+                                                 "v(holdn)", "v(resp)", "v(resn)", "v(vin)",
+                                                 "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)",
+                                                 "v(t5)"])
     except RawError as error:
         raise AgreementError(str(error)) from error
     record = StageRecord(vectors)
@@ -107,7 +108,12 @@ def transistor_curve(schedule):
     if wrong.size:
         raise AgreementError(f"point {int(wrong[0])} took code {int(record.codes[taken][wrong[0]])}, "
                              f"forced {int(expected[wrong[0]])}")
-    return record.residues[taken]
+    # The residue is the stage's own, RESP - RESN at the PHI2E fall. The
+    # bench's back end holds it with a switch whose charge injection scales
+    # it by about 0.8%, which is the bench's and not the stage's.
+    at = record.sample_times[taken]
+    return (measure.sample(vectors["time"], vectors["v(resp)"], at)
+            - measure.sample(vectors["time"], vectors["v(resn)"], at))
 
 
 # ==============================================================================
@@ -141,3 +147,44 @@ def difference_rms(transistors, model):
     if transistors.size != model.size:
         raise MeasureError("the two curves differ in length")
     return float(np.sqrt(np.mean((transistors - model) ** 2)))
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def write_curves(path, schedule, transistors, model):
+    with open(path, "w") as handle:
+        handle.write("code,vin_v,transistor_v,model_v\n")
+        for (code, value), left, right in zip(schedule, transistors, model):
+            handle.write(f"{code},{value:.6f},{left:.6e},{right:.6e}\n")
+
+
+def run():
+    # imported here, because the model bench imports this module's neighbours
+    from bidfront import model
+
+    schedule = points()
+    parameters = model.parameters()
+    transistors = transistor_curve(schedule)
+    curve = model_curve(schedule, parameters)
+    write_curves(decks.folder() / "agreement.csv", schedule, transistors, curve)
+    difference = transistors - curve
+    emit("points", len(schedule))
+    emit("worst_mv", float(np.max(np.abs(difference))) * 1e3)
+    emit("residue_rms_mv", difference_rms(transistors, curve) * 1e3)
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="model against transistors on the forced residue curve"
+                            ).parse_args(argv)
+    try:
+        run()
+    except (AgreementError, DeckError, MeasureError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,10 +4,11 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test gds extraction signoff crossings slope tables clean
+.PHONY: deps sim check test gds extraction signoff flow flow-figures crossings slope tables clean
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -48,10 +49,41 @@ doc/sampler_layout.png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	    -rd gds=build/gds/sampler.gds -rd png=$@ -r layout/capacitor_field.py
 
-signoff:
+signoff: flow
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of the calibration engine
+# ------------------------------------------------------------------------------
+FLOW_CORES   ?= $(shell nproc)
+ENGINE_RTL   ?= rtl/calibration_engine.sv
+FLOW_WORK    := build/flow
+FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/calibration_engine/base
+FLOW_GDS     := $(FLOW_WORK)/results/ihp-sg13g2/calibration_engine/base/6_final.gds
+FLOW_DONE    := $(FLOW_WORK)/flow.done
+
+flow: $(FLOW_DONE)
+
+# A changed input reruns the whole flow from synthesis, because the stock
+# flow's own rules do not follow config.mk or the hook scripts. Yosys's abc
+# can hang under a long TMPDIR, so the flow gets /tmp.
+$(FLOW_DONE): $(ENGINE_RTL) $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk ENGINE_RTL=$(abspath $(ENGINE_RTL)) \
+	    WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
+	    finish > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -n 40 $(FLOW_WORK)/flow.log >&2; exit 1; }
+	touch $@
+
+flow-figures: $(FLOW_DONE)
+	$(PYTHON) -m bidfront.flow --reports $(FLOW_REPORTS)
+
+doc/calibration_layout.png: $(FLOW_DONE)
+	klayout -zz -rd gds=$(FLOW_GDS) -rd png=$@ -r flow/layout_picture.py
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, each block's shortest bench

@@ -1,12 +1,12 @@
 # ==============================================================================
 # Makefile  main job, tests and sign-off of the bidfront stage
 # ==============================================================================
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-PDK_ROOT ?= /opt/pdk
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SINE     := build/signoff/bidfront.sim.sine/spec/sine/tt
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SINE      := build/signoff/bidfront.sim.sine/spec/sine/tt
 
 .PHONY: deps sim check test gds extraction signoff flow flow-figures crossings slope tables calibration reset clean
 

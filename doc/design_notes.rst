@@ -1082,6 +1082,64 @@ bench. The failures met on the way are given in the following table.
      - The wait stays at 16 cycles. The 11-cycle wait is kept as the planted
        logic fault.
 
+1.3 Flow of the calibration engine
+----------------------------------
+
+The engine goes through the kit's stock OpenROAD flow (ihp-sg13g2) with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the standard
+cells, a 10 MHz clock, 20 ns of input and output delay, and a 5% derate at
+both corners. The flow was first brought up on a stand-in module with the
+engine's ports, before the engine was written. The failures met on the way
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - Hold repair after the clock tree stopped at its buffer limit
+       (RSZ-0060) after 498 buffers, with 0.24 ns still missing. A clock
+       uncertainty of 0.5 ns applies to hold as well as setup, so every
+       register-to-register path of the stand-in's delay line needed
+       0.5 ns more delay.
+     - No clock uncertainty. The 5% derate is the margin, and hold is
+       repaired to 0.1 ns (HOLD_SLACK_MARGIN). The engine then needed 16
+       hold buffers.
+   * - check_drc reported 12,373 violations (shorts, spacing and minimum
+       area) on a routed design whose router had left none. A fresh
+       OpenROAD session on the same 6_final.odb reported none, and one that
+       ran extract_parasitics first reported the same 12,373, so the
+       extraction, not the layout, caused them.
+     - The DRC and antenna checks run ahead of the final step's extraction,
+       and the slack report after it.
+
+The flow's own figures for the engine are given in the following table. They
+come from one run of `make flow` on the merge of the engine (commit
+dff21ed) on 3 cores, while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Standard cells after routing, fill cells left out
+     - 1,769 (160 registers), 24,723 um2
+   * - Die and core
+     - 279.7 um by 279.7 um, core 244.3 um by 241.9 um at 42% utilization
+   * - Worst setup slack, slow and fast corner
+     - 74.07 ns and 77.69 ns
+   * - Worst hold slack, slow and fast corner
+     - 0.245 ns and 0.103 ns
+   * - Detailed-route DRC and antenna violations of the final design
+     - 0 and 0
+   * - Time of the flow
+     - 3 min 58 s, 7.4 CPU-minutes (2 min 15 s in detailed routing)
+
+The worst slack, 0.103 ns, is the hold of the fast corner, where the repair
+stops at its 0.1 ns margin. No KLayout DRC deck was run on the flow's GDS.
+
 2. Open failures
 ================
 

@@ -45,12 +45,12 @@ def report(tmp_path, sections):
 
 def test_known_report_gives_each_corner_and_the_worst(capsys):
     assert flow.slacks(CASE / flow.SLACK) == {
-        ("slow", "setup"): 70.3075, ("slow", "hold"): 0.2428,
-        ("fast", "setup"): 76.2227, ("fast", "hold"): 0.0993}
+        ("slow", "setup"): 74.0705, ("slow", "hold"): 0.2452,
+        ("fast", "setup"): 77.6860, ("fast", "hold"): 0.1031}
     code, out, _ = run(CASE, capsys)
     assert code == 0
     # three DRC violations and two antenna nets
-    assert figures(out) == {"worst_slack_ns": "0.0993", "route_violations": "5"}
+    assert figures(out) == {"worst_slack_ns": "0.1031", "route_violations": "5"}
 
 
 def test_clean_final_design_has_no_violations(tmp_path, capsys):

@@ -49,7 +49,7 @@ doc/sampler_layout.png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	    -rd gds=build/gds/sampler.gds -rd png=$@ -r layout/capacitor_field.py
 
-signoff: flow
+signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -8,7 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SINE      := build/signoff/bidfront.sim.sine/spec/sine/tt
 
-.PHONY: deps sim check test gds extraction signoff flow flow-figures crossings slope tables calibration reset clean
+.PHONY: deps sim check test gds extraction signoff flow flow-figures crossings slope tables calibration reset clean figures
 
 # ------------------------------------------------------------------------------
 # Python packages of the benches, the tests and the plot
@@ -152,3 +152,14 @@ tables:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a finished check
+# ------------------------------------------------------------------------------
+RUN     ?= build/signoff/bidfront
+
+figures:
+	$(PYTHON) -m bidfront.figures residue $(RUN) doc/residue_transfer.png
+	$(PYTHON) -m bidfront.figures spectrum $(RUN) doc/model_spectrum.png
+	$(PYTHON) -m bidfront.figures amplitude $(RUN) doc/model_amplitude.png
+	$(PYTHON) -m bidfront.figures corners $(RUN) doc/corners.png

@@ -19,8 +19,9 @@
 * switch turns on with its bottom plate at the opposite extreme, as after an
 * amplify phase with the plates on VREFN and VREFP. Cycles 6 and 7 stay at
 * +0.25 V and cycles 8 and 9 at -0.25 V.
-* CLK starts low, so the operating point finds every bootstrap in hold with
-* its boost plate charged, a state the circuit reaches itself.
+* CLK starts low, and the operating point starts from the designed hold state
+* below with every bootstrap's boost plate charged, a state the circuit
+* reaches itself.
 
 * ------------------------------------------------------------------------------
 * Supply, bias current and clock
@@ -56,6 +57,48 @@ binp    inps    0       v = {vcm} + v(side)
 binn    inns    0       v = {vcm} - v(side)
 rinp    inps    inp     200
 rinn    inns    inn     200
+
+* ------------------------------------------------------------------------------
+* Designed initial state, hold
+* ------------------------------------------------------------------------------
+* The operating point is solved with these nets held, and the run releases
+* them. On the extraction with the bcs and wcs passives some mismatch seeds
+* find no operating point otherwise, as gmin and source stepping fail even
+* from nodesets of the nominal sample's own solution. Clock nets are held at
+* their hold rails, the bootstraps charged and open, and the floating plates
+* at VSS, near the 0.06 to 0.19 V that leakage gives them. The bias is left
+* free. The inner bootstrap nets carry the flat names of the extraction, so
+* this start is meant for the extracted sampler.
+.ic v(clk)=0              v(phi1)=0            v(phi1b)={vdd}       v(phi1e)=0
++   v(phic)={vdd}         v(phi2)={vdd}        v(phi2b)=0           v(phi2e)={vdd}
++   v(xclk.drive)=0       v(xclk.level)=0      v(xclk.mid)={vdd}    v(xclk.slow)=0
++   v(xclock.tap05)=0     v(xclock.tap08)=0    v(xclock.tap13)=0    v(xclock.tap19)=0
++   v(xclock.tap25)=0     v(xclock.slow1)={vdd} v(xclock.slow2)={vdd} v(xclock.slow3)={vdd}
++   v(xclock.slow4)={vdd} v(xclock.slow5)={vdd} v(xclock.n1)={vdd}  v(xclock.n1b)=0
++   v(xclock.n1e)={vdd}   v(xclock.n2)={vdd}   v(xclock.n2b)=0      v(xclock.nc1)={vdd}
++   v(xclock.nc2)=0       v(xclock.g1x)=0      v(xclock.g1ex)=0     v(xclock.g2x)={vdd}
++   v(xclock.g2ex)={vdd}
++   v(inp)={vcm + 0.25}   v(inn)={vcm - 0.25}
++   v(bp1)=0 v(bp2)=0 v(bp3)=0 v(bp4)=0 v(bn1)=0 v(bn2)=0 v(bn3)=0 v(bn4)=0
++   v(tmp)=0 v(tmn)=0 v(finp)=0 v(finn)=0
++   v(tp1)=0 v(tp2)=0 v(tp3)=0 v(tp4)=0 v(tp5)=0 v(tp6)=0
++   v(tn1)=0 v(tn2)=0 v(tn3)=0 v(tn4)=0 v(tn5)=0 v(tn6)=0
++   v(hp1)=0 v(hp2)=0 v(hp3)=0 v(hp4)=0 v(hp5)=0 v(hp6)=0
++   v(hn1)=0 v(hn2)=0 v(hn3)=0 v(hn4)=0 v(hn5)=0 v(hn6)=0
++   v(xsample.gate_smp)=0 v(xsample.gate_smn)=0 v(xsample.gate_sfp)=0 v(xsample.gate_sfn)=0
++   v(xsample.gate_tp)=0  v(xsample.gate_tn)=0  v(xsample.phi1e_n)={vdd}
++   v(xsample.xboost_smp_boost)={vdd} v(xsample.xboost_smp_control)={vdd}
++   v(xsample.xboost_smp_bottom)=0    v(xsample.xboost_smp_discharge)=0
++   v(xsample.xboost_smn_boost)={vdd} v(xsample.xboost_smn_control)={vdd}
++   v(xsample.xboost_smn_bottom)=0    v(xsample.xboost_smn_discharge)=0
++   v(xsample.xboost_sfp_boost)={vdd} v(xsample.xboost_sfp_control)={vdd}
++   v(xsample.xboost_sfp_bottom)=0    v(xsample.xboost_sfp_discharge)=0
++   v(xsample.xboost_sfn_boost)={vdd} v(xsample.xboost_sfn_control)={vdd}
++   v(xsample.xboost_sfn_bottom)=0    v(xsample.xboost_sfn_discharge)=0
++   v(xsample.xboost_tp_boost)={vdd}  v(xsample.xboost_tp_control)={vdd}
++   v(xsample.xboost_tp_bottom)=0     v(xsample.xboost_tp_discharge)=0
++   v(xsample.xboost_tn_boost)={vdd}  v(xsample.xboost_tn_control)={vdd}
++   v(xsample.xboost_tn_bottom)=0     v(xsample.xboost_tn_discharge)=0
 
 * ------------------------------------------------------------------------------
 * Run

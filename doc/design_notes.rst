@@ -515,8 +515,9 @@ schematic, and the comparator offset is the largest of the six in a seed.
        operating point (failed runs)
 
 Every bench but overstress meets its row at every crossing. The overstress
-misses are the open failure of Section 1, and its operating-point failures
-with the bcs and wcs passives are listed with it on the pending list.
+misses are the open failure of Section 1. The operating-point failures with
+the bcs and wcs passives, and the flash plate settling of comparator 6 at
+ss_cold with seed 2, are treated in Section 1.4.
 
 The failures of the drawn sampler are given in the following table. The
 cell is drawn by layout/sampler.py, with the capacitor field in
@@ -1140,6 +1141,260 @@ dff21ed) on 3 cores, while other simulations shared the machine.
 The worst slack, 0.103 ns, is the hold of the fast corner, where the repair
 stops at its 0.1 ns margin. No KLayout DRC deck was run on the flow's GDS.
 
+1.4 Crossing runs on the extraction
+-----------------------------------
+
+Two cases of the crossing runs of Section 1 were left open, the flash plate
+settling of comparator 6 at ss_cold with mismatch seed 2 and the overstress
+runs of the sampler that found no operating point with the bcs and wcs
+passives. Both were rerun on the extraction of this commit's drawing.
+
+The overstress deck on the extraction with mismatch found no operating point
+at ss_bcs with seed 2 and at ff_wcs with seeds 1 and 2 (`signoff sim
+crossings/sampler.toml overstress --corner ss_bcs,ff_wcs --samples 2`),
+where gmin stepping and source stepping both failed. Nodesets of every named
+net, taken from the converged operating point of the nominal sample at
+ff_wcs, did not help seed 1 at ff_wcs. The deck now solves its operating
+point with the designed hold state held (.ic without uic): clock nets at
+their hold rails, the bootstraps charged and open, the inputs at their first
+level and the floating plates at VSS, with the bias left free. The run
+releases those nets at its start. A start with uic from the same state was
+tried first and rejected, because the OSDI devices and the capacitors'
+inner nodes then start from zero, so PHI1B stood at 1.40 V on the 1.32 V
+supply at the first time point and VCMI stood at 0.35 V after 30 ns against
+0.71 V, and the overstress post counts the whole record. The figures of the same commands
+before and after are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Run
+     - Operating point found
+     - Designed hold state
+   * - ss_bcs, nominal, seeds 1 and 2
+     - 171.95 mV, 171.51 mV, no operating point
+     - 171.96 mV, 171.16 to 171.51 mV
+   * - ff_wcs, nominal, seeds 1 and 2
+     - 199.69 mV, no operating point twice
+     - 199.70 mV, 196.39 to 198.07 mV
+   * - tt, nominal (signoff/sampler.toml)
+     - 188.8 mV, 1.389 V
+     - 188.61 mV, 1.3886 V
+   * - ss_hot, nominal (signoff/sampler.toml)
+     - 174.7 mV, 1.255 V
+     - 174.68 mV, 1.2547 V
+   * - ss_cold, nominal (signoff/sampler.toml)
+     - 207.7 mV, 1.288 V
+     - 206.4 mV, 1.2864 V
+   * - ff_cold, nominal (signoff/sampler.toml)
+     - 195.9 mV, 1.516 V
+     - 195.7 mV, 1.5157 V
+
+Every run now ends, and each keeps the sampler_overstress miss of Section 1
+and holds the kit's rating (1.5197 V at most, ff_wcs). The start moves the
+figures of the locked corners by 0.2 mV at most, and by 1.3 mV at ss_cold.
+The runs with the operating point found are those of the crossing runs and
+of the table of Section 1.
+
+The flash plate settling of comparator 6 reads the differential top plates
+150, 100 and 50 ps before PHIC in the last cycle of the comparator bench and
+extrapolates where they settle. `signoff sim signoff/bidfront.toml comparator
+--corner ss_cold --samples 2` read 0.5465 mV for the nominal sample, 0.056
+mV for seed 1 and 4.398 mV for seed 2 (1.906, 2.244 and 2.560 mV), against
+1 mV. The seed-2 deck that signoff wrote was rerun by hand with the flash
+nets saved. PHIC rises 1.28 ns after PHI1 falls, but the SF gates fall below
+the input only about 0.3 ns after PHI1, and until then the SF switches hold
+FINP and FINN against the comparators' VCM switches. The flash bottom plates
+then settle to VCM with a time constant of about 235 ps, because the
+extraction puts 167 to 172 fF of wiring on each FIN bus against the 27 fF
+that the schematic estimated. Their difference is still 3.11 mV 50 ps before
+PHIC (14.6 mV at 400 ps), and the Cth drive plates are 1.7 mV short of their
+500 mV, so the top plates still move by 0.3 mV every 50 ps. The readings of
+the nominal sample move as much, but their steps grow rather than shrink,
+and the extrapolation then returns the motion alone. Three changes were
+simulated on this seed-2 deck with the changed cell in the run's copy of the
+cells. Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change, ss_cold, seed 2
+     - Top plates at 150, 100, 50 ps
+     - FIN difference at 50 ps
+     - Plate settling
+   * - None
+     - 1.906, 2.244, 2.560 mV
+     - 3.11 mV
+     - 4.398 mV
+   * - VCM switches xm23 to xm26 of the comparator at twice the width
+     - 2.145, 2.055, 2.018 mV
+     - 0.04 mV
+     - 0.026 mV
+   * - PHIC 218 ps later (xc1p of the clock generator 0.5 um long)
+     - 3.054, 3.199, 3.361 mV
+     - 1.00 mV
+     - 0.308 mV
+   * - VCM switches xm23 to xm26 at 1.5 times the width
+     - 1.779, 1.792, 1.822 mV
+     - 0.47 mV
+     - 0.043 mV
+
+Each attempt is recorded below with the reason it did not close the case.
+
+- VCM switches at twice the width (16 and 32 um). The FIN buses settle
+  with about 110 ps, and the plates settle to 0.026 mV. The six comparators
+  put 96 um more gate on PHI1 and 48 um more on PHI1B, and PHI1 fell 23 ps
+  later, and more junction on each FIN bus, which moves the flash path's
+  aperture and the kickback onto the plates. Every locked row would have to
+  be rerun with it, the comparator offset with its seeds, the sine and ramp
+  benches and the psrr, settling, recovery and startup benches at every
+  corner, which two cores could not do in the time, so the cell keeps its
+  switches.
+- PHIC 218 ps later. The plates read 0.308 mV, but only because their
+  steps grow. The FIN difference is still 1.00 mV and the plates still
+  move 0.16 mV every 50 ps, so the case is hidden rather than mended, and
+  the latch and the decoder lose 218 ps before PHI2.
+- VCM switches at 1.5 times the width (12 and 24 um). The plates read
+  0.043 mV and move 0.03 mV in the last 50 ps, with 0.47 mV left on the
+  FIN buses. It carries the same costs as
+  the first change, half as large, and was not rerun against the locked
+  rows either.
+
+The change that closes the case is therefore known, the VCM switches of the
+comparator at 1.5 to 2 times their width, or a lighter FIN bus in the redraw
+of the sampler, but it stays out of the cell until the whole check has run
+with it.
+
+1.5 Noise of the OTA
+--------------------
+
+The plan gives the OTA 90 uV rms of input-referred noise in the amplify
+phase and 300 MHz of unity-gain bandwidth. The ota bench's .noise estimate
+reads 111.27 uV and 255.25 MHz at tt (123.64 uV and 199.34 MHz at ss_hot),
+with the amplify-phase switches and the back end's sampling switches in the
+loop. The per-device totals that ngspice gives with the integrated noise do
+not add up to its own total with the kit's OSDI devices, so the spectrum of
+each device was integrated from 1 kHz to 10 GHz instead, and those parts add
+up to the total. The shares at tt, input-referred through the stage gain of
+4, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Devices
+     - Each
+     - Share of the noise power
+   * - First-stage loads xm8 and xm9
+     - 46.1 uV
+     - 34%
+   * - Input pair xm1 and xm2
+     - 37.7 uV
+     - 23%
+   * - Output devices xm10 and xm11
+     - 32.0 uV
+     - 17%
+   * - Output sinks xm12 to xm15
+     - 17.4 and 13.5 uV
+     - 8%
+   * - Miller resistors xr3 and xr4
+     - 17.4 uV
+     - 5%
+   * - MDAC and back-end switches
+     - 15.2 uV at most
+     - 13%
+
+The loads contribute more than the pair because they run at about the same
+gm/ID (15 against 14.2) for lower headroom. The output devices and sinks add
+about kT/CL at the output, which the stage gain divides only by 4, and the
+switches add their resistance noise, so about 43% of the noise power does not
+scale with the first stage. Three changes to cells/ota.spice were simulated
+with `signoff sim signoff/bidfront.toml ota` at tt and ss_hot (schematic) and
+put back afterwards. Their figures are given in the following table, against
+the locked rows of 60 dB of DC gain, 55 degrees of phase margin and 45
+degrees of common-mode phase margin, and the plan's 1.5 mW for the OTA and
+CMFB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - Cell as drawn
+     - Narrow loads
+     - First stage x2
+     - First stage x2.3, Cc x3.9
+   * - Noise, tt and ss_hot
+     - 111.27 and 123.64 uV
+     - 107.97 and 118.72 uV
+     - 98.95 and 109.38 uV
+     - 88.06 and 97.58 uV
+   * - Unity-gain bandwidth, tt
+     - 255.25 MHz
+     - 230.30 MHz
+     - 335.70 MHz
+     - 333.15 MHz
+   * - Loop crossover at the stage's feedback, tt
+     - 67.8 MHz
+     - 67.0 MHz
+     - 67.3 MHz
+     - 40.8 MHz
+   * - DC gain, tt and ss_hot
+     - 68.54 and 63.25 dB
+     - 63.35 and 50.49 dB
+     - 69.20 and 63.68 dB
+     - 70.27 and 64.96 dB
+   * - Phase margin, tt and ss_hot
+     - 80.69 and 81.34 deg
+     - 76.07 and 78.75 deg
+     - 87.10 and 86.86 deg
+     - 95.42 and 94.34 deg
+   * - Common-mode phase margin, tt and ss_hot
+     - 109.10 and 109.94 deg
+     - 112.19 and 113.17 deg
+     - 107.09 and 107.94 deg
+     - 115.05 and 114.28 deg
+   * - OTA and CMFB power, tt
+     - 0.984 mW
+     - 0.999 mW
+     - 1.282 mW
+     - 1.384 mW
+
+Each attempt is recorded below with the reason it did not close the row.
+
+- Narrow loads. The loads xm8 and xm9 and the PMOS cascodes went from 70 to
+  24 um (5.2 instead of 2 uA/um), the output devices from 140 to 48 um to
+  keep their mirror ratio, and the bias device xm7 of the PMOS cascode from
+  5 to 1.9 um to keep its density. The load share fell only from 46.1 to
+  40.4 uV each, as the loads stay near weak inversion at 0.26 um, and the
+  total to 107.97 uV at tt. The higher load VSG squeezes the cascodes, and
+  the DC gain fell to 50.49 dB at ss_hot, under the locked 60 dB.
+- First stage x2. Tail, pair and cascodes at twice their width and current
+  (56 bias units, 498 uA), the loads at 140 um for the same density, and the
+  Miller capacitors from 0.75 to 1.5 pF (31.5 um square), which keeps the
+  loop crossover at 67.3 MHz. Every row holds, but the noise reads 98.95 uV
+  at tt, 9 uV over the budget, because the first stage's noise power falls
+  only by a third and the rest does not move. Scaled the same way at the
+  same crossover, an estimate from these two runs puts 90 uV at about
+  0.9 mA in the tail and 1.7 mW for the OTA and CMFB, over the plan's
+  1.5 mW.
+- First stage x2.3 and Cc x3.9. Tail at 64 bias units (570 uA), pair and
+  cascodes at 56 um, loads at 160 um, Miller capacitors of 2.9 pF (44 um
+  square, 3,872 um2 for the pair), and the output sinks at 1 um length and
+  twice the width, which lowers their gm. The noise reads 88.06 uV at tt and
+  every ota row holds, so the row closes on the ota bench alone. The loop
+  crossover falls from 67.8 to 40.8 MHz, the common-mode loop's from 25.3 to
+  3.8 MHz, and the unity-gain figure stays up only through the Miller zero.
+  The settling bench on the extracted sampler, run with this cell, reads
+  0.0016 mV at tt and 0.219 mV at ss_hot, against 0.0061 mV at ss_hot with
+  the cell as drawn and the locked 0.5 mV, and the recovery bench reads 1
+  cycle at tt. The change is not in the cell, because the settling bench at
+  ss_cold and ff_cold, the recovery and startup benches at the other
+  corners for the slower common-mode loop, and the sine bench for power
+  were not run with it.
+
 2. Open failures
 ================
 
@@ -1148,9 +1403,14 @@ the supply plus 50 mV (Section 1), so the sampler_overstress row of the
 sampler's own configuration stands on the pending list with its figures on
 the extraction, recorded as out of reach. Every device stays within the
 kit's rating of 1.65 V. The plan's noise budget for the OTA (90 uV rms,
-input-referred) is missed: the .noise estimate of the ota bench is 111 uV at
-tt with the amplify-phase switches and the back end's sampling switches in
-the loop. The check keeps gear integration at reltol 3e-4, the only setting
+input-referred) is missed, as the .noise estimate of the ota bench is 111 uV
+at tt with the amplify-phase switches and the back end's sampling switches in
+the loop. Of the three changes tried (Section 1.5), the one that reaches
+88 uV slows both loops and is not in the cell. The flash plates of
+comparator 6 do not settle within 1 mV before PHIC at ss_cold with seed 2,
+because the extracted FIN buses settle slowly, and wider VCM switches in the
+comparator mend it but have not been run against the locked rows (Section
+1.4). The check keeps gear integration at reltol 3e-4, the only setting
 that has run every stage bench without a time-step stop, and its cost
 follows the machine (README, Section 5). The drawn sampler still couples its
 input trunks to the MDAC bottom plates, so an input that moves in the

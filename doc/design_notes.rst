@@ -1372,7 +1372,7 @@ Each attempt is recorded below with the reason it did not close the row.
   total to 107.97 uV at tt. The higher load VSG squeezes the cascodes, and
   the DC gain fell to 50.49 dB at ss_hot, under the locked 60 dB.
 - First stage x2. Tail, pair and cascodes at twice their width and current
-  (56 bias units, 498 uA), the loads at 140 um for the same density, and the
+  (56 bias units, 498 uA), the loads and PMOS cascodes at 140 um for the same density, and the
   Miller capacitors from 0.75 to 1.5 pF (31.5 um square), which keeps the
   loop crossover at 67.3 MHz. Every row holds, but the noise reads 98.95 uV
   at tt, 9 uV over the budget, because the first stage's noise power falls
@@ -1381,7 +1381,7 @@ Each attempt is recorded below with the reason it did not close the row.
   0.9 mA in the tail and 1.7 mW for the OTA and CMFB, over the plan's
   1.5 mW.
 - First stage x2.3 and Cc x3.9. Tail at 64 bias units (570 uA), pair and
-  cascodes at 56 um, loads at 160 um, Miller capacitors of 2.9 pF (44 um
+  cascodes at 56 um, loads and PMOS cascodes at 160 um, Miller capacitors of 2.9 pF (44 um
   square, 3,872 um2 for the pair), and the output sinks at 1 um length and
   twice the width, which lowers their gm. The noise reads 88.06 uV at tt and
   every ota row holds, so the row closes on the ota bench alone. The loop

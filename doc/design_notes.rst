@@ -1082,6 +1082,122 @@ bench. The failures met on the way are given in the following table.
      - The wait stays at 16 cycles. The 11-cycle wait is kept as the planted
        logic fault.
 
+1.2 Model bench
+---------------
+
+The model bench (`python3 -m bidfront.model`) takes the stage model's
+parameters from five decks at the run's corner and mismatch sample, all of
+which include the run's netlist, so the sampler is its extraction. The ota
+bench's own deck gives the DC gain, the loop crossover (tau is 1/(2 pi
+fcross)) and the .noise estimate. The same amplify network, with the DC paths
+of its summing nodes moved so that the closed loop pulls the output across
++-0.5 V, gives the input error against the output, to which the gain and
+cubic are fitted. An .ac deck of the sampler held in amplify, with the OTA on
+its top plates, gives c1 to c4 and cp, and the MDAC capacitors must agree
+within 2% with the netlist's cap_cmim devices and wiring at the cap corner.
+A deck of the six comparators, each with its own input through 200 ohm, its
+own Cin and Cth and a six-step search, gives the latch and local offsets, and
+the field deck of the drawn sampler gives the trip shifts, the MDAC offset
+and the two path delays. Icarus then runs the model, the back end and the
+calibration engine through the calibration and a 4,096-point -1 dBFS record
+at fin = 2007/4096 fs, whose SNDR is printed with the parameters. Noise is
+the .noise estimate combined with the sampled 2kT/C and says so.
+
+The failures met while the bench was built are given in the following table.
+The runs were single model runs of `signoff sim` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - The capacitance deck, with the OTA open loop on the top plates, found no
+       operating point at reltol 3e-4 and fell back to the transient operating
+       point, three times slower.
+     - The deck runs at reltol 1e-3, at which the capacitances read the same
+       to six digits.
+   * - The comparator deck cost 28 to 34 CPU-s in seven cycles, one of them a
+       warm-up, because its operating point is taken in track, where the boost
+       plates of the top-plate bootstraps sit at the level of their gate nets,
+       0.65 V under what a hold phase leaves. The first sample then read up
+       to 0.36 mV off the later ones at a top plate (tt, seed 1).
+     - The boost plates start at VCMI plus 0.91 VDD, which cuts the first
+       sample's error to 35 uV, and the first cycle decides. Six cycles give
+       the same trips as seven within 4 uV at tt and ss_cold.
+   * - The correction adder rounds the back-end code plus the weights below
+       the count of ones, which carry 6 fractional bits, to a 10-bit code, so
+       each of the seven segments carries a constant error of up to half an
+       LSB, as large as the quantization itself. The SNDR read 56.68 dB at
+       ff_cold with seed 1 against 59.74 dB with the fractions kept, and 58.10
+       to 58.95 dB against 59.57 to 59.81 dB in the other runs in which the
+       back end did not clip.
+     - Not fixed in the bench. The output needs the fractional bits, or the
+       back end one or two bits more, so that the rounding falls after the
+       correction. The bench prints sndr_unrounded_db beside sndr_db.
+   * - At ss_cold the field deck read an MDAC offset of 27.8 and 23.7 mV and
+       an MDAC delay of 2.69 and 2.39 ns (seeds 1 and 2), against 0.7 mV and
+       0.35 ns at tt, and the six trips up to 32 mV off. Its first cycle, held
+       at -312.5 mV, is the first after the operating point, and its MDAC
+       plates read 43 mV from where they settle. With seed 1 the back end
+       clipped at +127 and the SNDR read 53.63 dB. Run once by hand with one
+       warm-up cycle added, the same deck gave 0.97 mV, 0.73 ns and shifts
+       within 3.6 mV.
+     - Not fixed in the bench, whose field deck is the project's shared one.
+       The deck needs a warm-up cycle or a designed state of its bootstrap
+       plates.
+
+The parameters of each run are written to bidfront.params in its run folder.
+The figures of the runs above, two mismatch samples at each corner, are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (V/V)
+     - tau (ns)
+     - Noise estimate (uV rms)
+     - Largest offset (mV)
+     - SNDR (dB)
+     - Unrounded (dB)
+     - CPU (s)
+   * - tt
+     - 2635, 2620
+     - 2.22, 2.25
+     - 162
+     - 17.0, 14.9
+     - 58.95, 58.48
+     - 59.73, 59.59
+     - 66.0, 64.8
+   * - ss_hot
+     - 1330, 1316
+     - 2.93, 2.97
+     - 175, 174
+     - 23.0, 19.0
+     - 58.10, 58.10
+     - 59.62, 59.57
+     - 49.4, 49.6
+   * - ss_cold
+     - 2237, 2165
+     - 2.29, 2.31
+     - 156, 154
+     - 21.0, 21.0
+     - 53.63, 58.35
+     - 53.84, 59.81
+     - 51.4, 56.4
+   * - ff_cold
+     - 3634, 3629
+     - 1.77, 1.79
+     - 155
+     - 16.9, 14.9
+     - 56.68, 58.59
+     - 59.74, 59.72
+     - 58.4, 54.7
+
+The CPU time of a run is split about evenly between the comparator deck (22
+to 34 s) and the field deck (20 to 31 s), with 3 to 5 s for the OTA and
+capacitance decks and Icarus. It follows the machine's load, and these runs
+shared the machine with other simulations, two or three model runs at a time.
+
 2. Open failures
 ================
 
@@ -1099,6 +1215,12 @@ input trunks to the MDAC bottom plates, so an input that moves in the
 amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
+
+The model's SNDR misses the specification's 57 dB in two of eight runs
+(Section 1.2). The correction adder rounds away the fractional bits of the
+step weights, which costs 0.8 to 3.1 dB, and the field deck reads the first
+cycle after its operating point, which at ss_cold gives an MDAC offset and
+delay that drive the back end into clipping.
 
 Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each

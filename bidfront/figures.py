@@ -91,10 +91,11 @@ def model_folder(run):
 def spectrum(run, out):
     from bidfront import model
     folder = model_folder(run)
-    codes = model.read_record(folder / "codes.txt")
+    codes, _, _ = model.read_record(folder / "codes.txt")
+    codes = codes / 64
     sndr = model.sndr_db(codes, model.TONE)
     power = np.abs(np.fft.rfft(codes - codes.mean())) / (codes.size / 2)
-    level = 20 * np.log10(np.maximum(power, 1e-9) / 512)
+    level = 20 * np.log10(np.maximum(power, 1e-12) / 512)
     frequency = np.arange(power.size) / codes.size * 10.0
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6, 3.2))
@@ -119,7 +120,8 @@ def amplitude(run, out):
             subprocess.run(["vvp", "-n", str(binary), f"+params={folder / 'bidfront.params'}",
                             "+seed=1", "+noise=1", f"+amplitude_dbfs={level}"],
                            cwd=scratch, check=True, capture_output=True)
-            codes = model.read_record(Path(scratch) / "codes.txt")
+            codes, _, _ = model.read_record(Path(scratch) / "codes.txt")
+            codes = codes / 64
             levels.append(level)
             sndrs.append(model.sndr_db(codes, model.TONE))
     plt = pyplot()

@@ -23,6 +23,7 @@ CAP_AGREEMENT = 0.02            # measured MDAC capacitors against the netlist
 CTH_UNITS     = [5, 3, 1, 1, 3, 5]
 TONE          = 2007
 POINTS        = 4096
+FULL_CODE     = 65535           # 10-bit output with 6 fractional bits
 NOMINAL_SEED  = 1               # seed of a run without mismatch
 ERROR_LIMIT   = 10e-3           # OTA input error that still counts as in feedback, V
 
@@ -686,27 +687,26 @@ def read_record(path):
         raise ModelError(f"{path} holds {table.shape[0]} rows of {table.shape[1]}, "
                          f"not {POINTS} of code, back-end code and ones")
     codes, backend, ones = table.T
-    if codes.min() < 0 or codes.max() > 1023:
-        raise ModelError(f"{path} holds a code outside 0 to 1023")
+    if codes.min() < 0 or codes.max() > FULL_CODE:
+        raise ModelError(f"{path} holds a code outside 0 to {FULL_CODE}")
     if backend.min() < -128 or backend.max() > 127 or ones.min() < 0 or ones.max() > 6:
         raise ModelError(f"{path} holds a back-end code or count of ones out of range")
     return codes, backend, ones
 
 
-def unrounded(codes, backend, ones, weights):
-    """Output with the weights' fractional bits kept, checked against the codes.
+def corrected(codes, backend, ones, weights):
+    """Output in 10-bit LSB, checked against its back-end codes and weights.
 
-    The engine rounds backend + 128 + the weights below the count of ones,
-    which carry 6 fractional bits, to a 10-bit code. A record whose codes do
-    not follow from its back-end codes and counts is misaligned.
+    The engine's code is backend + 128 plus the weights below the count of
+    ones, with their 6 fractional bits. A record whose codes do not follow
+    from its back-end codes and counts is misaligned.
     """
-    steps = np.concatenate([[0.0], np.cumsum(np.asarray(weights, dtype=float) / 64)])
-    values = backend + 128 + steps[ones]
-    expected = np.clip(np.floor(values + 0.5), 0, 1023)
+    steps = np.concatenate([[0], np.cumsum(np.asarray(weights, dtype=int))])
+    expected = np.clip((backend + 128) * 64 + steps[ones], 0, FULL_CODE)
     wrong = np.count_nonzero(expected != codes)
     if wrong:
         raise ModelError(f"record: {wrong} codes do not follow from their back-end codes and weights")
-    return values
+    return codes / 64
 
 
 def sine_record(parameters_path, seed):
@@ -729,8 +729,8 @@ def sine_record(parameters_path, seed):
         raise ModelError(f"model_sine_tb: {figures['invalid_codes']:.0f} invalid codes "
                          f"in {figures['record_points']:.0f} recorded")
     codes, backend, ones = read_record(directory / "codes.txt")
-    fractional = unrounded(codes, backend, ones, [figures[f"weight{i}"] for i in range(6)])
-    return codes, fractional, figures
+    output = corrected(codes, backend, ones, [figures[f"weight{i}"] for i in range(6)])
+    return output, figures
 
 
 # ==============================================================================
@@ -803,13 +803,12 @@ def run():
     emit("delay_flash_ps", drawn["delay_flash"] * 1e12)
 
     # calibration and sine record
-    codes, fractional, figures = sine_record(parameters, seed)
+    output, figures = sine_record(parameters, seed)
     emit("calibration_cycles", figures["calibration_cycles"])
     for i in range(6):
         emit(f"weight{i + 1}_lsb", figures[f"weight{i}"] / 64)
-    emit("signal_dbfs", signal_dbfs(codes, TONE))
-    emit("sndr_db", sndr_db(codes, TONE))
-    emit("sndr_unrounded_db", sndr_db(fractional, TONE))
+    emit("signal_dbfs", signal_dbfs(output, TONE))
+    emit("sndr_db", sndr_db(output, TONE))
     for name, seconds in DECK_CPU.items():
         emit(f"cpu_{name}_s", seconds)
     emit("cpu_s", cpu_seconds())

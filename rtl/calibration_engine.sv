@@ -22,7 +22,7 @@ module calibration_engine #(
   output logic       [13:0] weight3,
   output logic       [13:0] weight4,
   output logic       [13:0] weight5,
-  output logic        [9:0] code,
+  output logic       [15:0] code,
   output logic              code_valid
 );
 
@@ -159,7 +159,7 @@ module calibration_engine #(
   logic [16:0] prefix1, prefix2, prefix3, prefix4, prefix5, prefix6;
   logic [16:0] steps;
   logic [16:0] total;
-  logic  [9:0] code_next;
+  logic [15:0] code_next;
 
   assign prefix1 = 17'(weight[0]);
   assign prefix2 = prefix1 + 17'(weight[1]);
@@ -180,13 +180,15 @@ module calibration_engine #(
     endcase
   end
 
-  // backend + 128 in offset binary, then round half up at bit 6
-  assign total     = {3'b000, !backend[7], backend[6:0], 6'd0} + steps + 17'd32;
-  assign code_next = total[16] ? 10'd1023 : total[15:6];
+  // backend + 128 in offset binary, with the weights' 6 fractional bits kept.
+  // Rounding to 10 bits here would leave each of the seven segments a fixed
+  // error of up to half an LSB, which cost the model 0.8 to 3.1 dB of SNDR.
+  assign total     = {3'b000, !backend[7], backend[6:0], 6'd0} + steps;
+  assign code_next = total[16] ? 16'hffff : total[15:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= 10'd0;
+      code       <= 16'd0;
       code_valid <= 1'b0;
     end else begin
       code       <= code_next;

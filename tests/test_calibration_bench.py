@@ -97,7 +97,7 @@ def test_reset_test_passes_the_engine():
 
 @pytest.mark.parametrize("line, bits", [
     ("      for (int i = 0; i < 6; i++) weight[i] <= 14'd0;", 84),
-    ("      code       <= 10'd0;", 10),
+    ("      code       <= 16'd0;", 16),
     ("      sum       <= 15'sd0;", 24),
 ])
 def test_register_left_out_of_reset_is_counted(tmp_path, line, bits):

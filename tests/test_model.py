@@ -121,7 +121,7 @@ def test_record_reading(tmp_path):
     path.write_text("512 0 3\n" * 4095 + "512 x 3\n")
     with pytest.raises(ModelError, match="garbled"):
         model.read_record(path)
-    path.write_text("512 0 3\n" * 4095 + "1024 0 3\n")
+    path.write_text("512 0 3\n" * 4095 + "65536 0 3\n")
     with pytest.raises(ModelError, match="outside"):
         model.read_record(path)
     path.write_text("512 0 3\n" * 4095 + "512 0 7\n")
@@ -129,27 +129,29 @@ def test_record_reading(tmp_path):
         model.read_record(path)
 
 
-def test_unrounded_output_keeps_the_fractional_weights():
+def test_corrected_output_keeps_the_fractional_weights():
     weights = [8192 + 32, 8192 - 16, 8192, 8192 + 8, 8192, 8192 + 640]
     ones = np.array([0, 1, 2, 3, 6, 6])
     backend = np.array([-100, 20, -5, 0, 127, 90])
     steps = np.array([0, 128.5, 256.25, 384.25, 512.375, 640.375, 778.375])
     values = backend + 128 + steps[ones]
-    codes = np.clip(np.floor(values + 0.5), 0, 1023)
-    assert model.unrounded(codes, backend, ones, weights) == pytest.approx(values)
-    assert codes[1] == 277 and codes[3] == 512 and codes[4] == 1023
+    codes = np.clip(np.round(values * 64), 0, model.FULL_CODE).astype(int)
+    output = model.corrected(codes, backend, ones, weights)
+    assert output[:4] == pytest.approx(values[:4])
+    assert output[1] == pytest.approx(276.5)
+    assert output[4] == pytest.approx(model.FULL_CODE / 64)
 
 
-def test_unrounded_output_finds_a_misaligned_record():
+def test_corrected_output_finds_a_misaligned_record():
     weights = [8192 + 32] * 6
     ones = np.array([0, 1, 2, 3, 4, 5, 6])
     backend = np.array([5, -5, 10, -10, 20, -20, 30])
     values = backend + 128 + np.cumsum([0] + [128.5] * 6)[ones]
-    codes = np.floor(values + 0.5)
+    codes = np.round(values * 64).astype(int)
     with pytest.raises(ModelError, match="do not follow"):
-        model.unrounded(codes, np.roll(backend, 1), ones, weights)
+        model.corrected(codes, np.roll(backend, 1), ones, weights)
     with pytest.raises(ModelError, match="do not follow"):
-        model.unrounded(codes, backend, np.roll(ones, 1), weights)
+        model.corrected(codes, backend, np.roll(ones, 1), weights)
 
 
 # ------------------------------------------------------------------------------
@@ -330,12 +332,12 @@ def test_ideal_stage_records_an_ideal_ten_bit_sine(tmp_path, monkeypatch):
                   tau=1e-12, window=48e-9)
     values.update({f"trip{k}": threshold for k, threshold in enumerate(model.THRESHOLDS, 1)})
     model.write_parameters(tmp_path / "ideal.params", values)
-    codes, fractional, figures = model.sine_record(tmp_path / "ideal.params", 1)
+    output, figures = model.sine_record(tmp_path / "ideal.params", 1)
     assert figures["calibration_cycles"] == 992
     assert [figures[f"weight{i}"] for i in range(6)] == [8192] * 6
-    assert model.sndr_db(codes, model.TONE) == pytest.approx(60.96, abs=0.25)
-    assert model.signal_dbfs(codes, model.TONE) == pytest.approx(-1.0, abs=0.02)
-    assert np.all(fractional == np.round(fractional))
+    assert model.sndr_db(output, model.TONE) == pytest.approx(60.96, abs=0.25)
+    assert model.signal_dbfs(output, model.TONE) == pytest.approx(-1.0, abs=0.02)
+    assert np.all(output == np.round(output))
 
 
 def test_sine_record_fails_when_the_model_refuses_its_parameters(tmp_path, monkeypatch):

@@ -41,7 +41,7 @@ module calibration_tb;
   logic              busy;
   logic              done;
   logic       [13:0] weight [0:5];
-  logic        [9:0] code;
+  logic       [15:0] code;
   logic              code_valid;
 
   always #50 clk = !clk;
@@ -150,13 +150,12 @@ module calibration_tb;
   int   worst_deviation = 0;
 
   function automatic int corrected(input int ones, input int back_end_code);
-    real total;
-    total = back_end_code + 128.0;
-    for (int i = 0; i < ones; i++) total = total + weight[i] / 64.0;
-    total = $floor(total + 0.5);
-    if (total > 1023.0) total = 1023.0;
-    if (total < 0.0)    total = 0.0;
-    return $rtoi(total);
+    int total;
+    total = (back_end_code + 128) * 64;
+    for (int i = 0; i < ones; i++) total = total + weight[i];
+    if (total > 65535) total = 65535;
+    if (total < 0)     total = 0;
+    return total;
   endfunction
 
   always @(posedge clk) begin
@@ -244,8 +243,8 @@ module calibration_tb;
                       * (n - LATENCY) / (RAMP_CYCLES - 1)) + 0.5));
         if (ideal > 1023) ideal = 1023;
         if (ideal < 0)    ideal = 0;
-        if (!$isunknown(code) && (code - ideal > worst_deviation || ideal - code > worst_deviation))
-          worst_deviation = (code > ideal) ? code - ideal : ideal - code;
+        if (!$isunknown(code) && ((code >> 6) - ideal > worst_deviation || ideal - (code >> 6) > worst_deviation))
+          worst_deviation = ((code >> 6) > ideal) ? (code >> 6) - ideal : ideal - (code >> 6);
       end
     end
 

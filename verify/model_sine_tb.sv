@@ -15,7 +15,6 @@ module model_sine_tb;
   localparam int  POINTS      = 4096;
   localparam int  TONE        = 2007;
   localparam real RATE        = 10.0e6;
-  localparam real AMPLITUDE   = 0.5 * 0.8912509381337456;    // -1 dBFS of 0.5 V
   localparam real PI          = 3.141592653589793;
 
   // Threshold j of the interface, T(j-1) of the stage, differential
@@ -41,10 +40,18 @@ module model_sine_tb;
   logic              busy;
   logic              done;
   logic       [13:0] weight [0:5];
-  logic        [9:0] code;
+  logic       [15:0] code;
   logic              code_valid;
 
   always #50 clk = !clk;
+
+  // Tone amplitude, -1 dBFS of 0.5 V unless +amplitude_dbfs says otherwise
+  real amplitude_dbfs = -1.0;
+  real amplitude;
+  initial begin
+    if (!$value$plusargs("amplitude_dbfs=%f", amplitude_dbfs)) amplitude_dbfs = -1.0;
+    amplitude = 0.5 * 10.0 ** (amplitude_dbfs / 20.0);
+  end
 
   bidfront_model stage (
     .clk        (clk),
@@ -99,8 +106,8 @@ module model_sine_tb;
     #1;
     if (converting) begin
       phase = 2.0 * PI * TONE * (cycle - first) / POINTS;
-      vin   = AMPLITUDE * $sin(phase);
-      slope = AMPLITUDE * 2.0 * PI * RATE * TONE / POINTS * $cos(phase);
+      vin   = amplitude * $sin(phase);
+      slope = amplitude * 2.0 * PI * RATE * TONE / POINTS * $cos(phase);
     end else begin
       vin   = threshold_voltage(threshold) + (dither - 7.5) * DITHER_STEP;
       slope = 0.0;

@@ -12,7 +12,7 @@ module reset_tb;
   localparam int RESET_RISES  = 3;
   localparam int AFTER_RISES  = 4;
   localparam int TIMEOUT      = 2048;
-  localparam int OUTPUT_BITS  = 108;
+  localparam int OUTPUT_BITS  = 114;
 
   // ---------------------------------------------------------------------------
   // Engine with known inputs
@@ -29,7 +29,7 @@ module reset_tb;
   logic              busy;
   logic              done;
   logic       [13:0] weight [0:5];
-  logic        [9:0] code;
+  logic       [15:0] code;
   logic              code_valid;
 
   always #50 clk = !clk;

@@ -165,7 +165,7 @@ def run():
     from bidfront import model
 
     schedule = points()
-    parameters = model.parameters()
+    parameters = model.parameters()["path"]
     transistors = transistor_curve(schedule)
     curve = model_curve(schedule, parameters)
     write_curves(decks.folder() / "agreement.csv", schedule, transistors, curve)
@@ -178,9 +178,10 @@ def run():
 def main(argv=None):
     argparse.ArgumentParser(description="model against transistors on the forced residue curve"
                             ).parse_args(argv)
+    from bidfront.model import ModelError
     try:
         run()
-    except (AgreementError, DeckError, MeasureError, OSError) as error:
+    except (AgreementError, DeckError, MeasureError, ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     return 0

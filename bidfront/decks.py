@@ -7,7 +7,6 @@ import subprocess
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
-STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 
@@ -40,7 +39,7 @@ def kit_root():
 
 
 def compose(template):
-    """A bench deck under the run's header and netlist, with the kit's cells.
+    """A bench deck under the run's header and netlist, which holds the kit's cells.
 
     The template's title line stays first and its own .end goes, so that the
     deck ends once.
@@ -48,21 +47,17 @@ def compose(template):
     path = ROOT / template
     lines = path.read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    kit = kit_root() / STDCELLS
     return "\n".join([lines[0],
                       f".include {setting('SIGNOFF_HEADER')}",
-                      f".include {setting('SIGNOFF_NETLIST')}",
-                      f".include {kit}"]
+                      f".include {setting('SIGNOFF_NETLIST')}"]
                      + body + [".end", ""])
 
 
 def prepare(directory):
     """The kit's ngspice start file, with the project root on the source path."""
-    start = directory / ".spiceinit"
-    if not start.exists():
-        kit = kit_root() / SPICEINIT
-        text = kit.read_text() + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-        start.write_text(text)
+    kit = kit_root() / SPICEINIT
+    text = kit.read_text() + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+    (directory / ".spiceinit").write_text(text)
 
 
 def run(template, name, produces):

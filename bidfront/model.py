@@ -746,7 +746,8 @@ def cpu_seconds(*who):
     return total
 
 
-def run():
+def parameters():
+    """Block runs of this corner and sample, written to the parameter file."""
     directory = run_directory()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
@@ -777,6 +778,17 @@ def run():
         f"bidfront stage model parameters, corner {corner}, seed {seed}, from the model bench's block runs",
         "noise is an estimate from the OTA's .noise and the sampled kT/C"])
     read_parameters(parameters)
+    return {"path": parameters, "values": values, "seed": seed, "caps": caps, "loop": loop,
+            "ktc": ktc, "noise": noise, "offsets": offsets, "drawn": drawn, "window": window,
+            "gain": gain, "cubic": cubic, "vr": vr}
+
+
+def run():
+    found = parameters()
+    caps, loop, drawn, offsets = found["caps"], found["loop"], found["drawn"], found["offsets"]
+    values, window, ktc, noise = found["values"], found["window"], found["ktc"], found["noise"]
+    vr, gain, cubic, seed = found["vr"], found["gain"], found["cubic"], found["seed"]
+    parameters_path = found["path"]
 
     # parameters as figures
     emit("vr_v", vr)
@@ -803,7 +815,7 @@ def run():
     emit("delay_flash_ps", drawn["delay_flash"] * 1e12)
 
     # calibration and sine record
-    output, figures = sine_record(parameters, seed)
+    output, figures = sine_record(parameters_path, seed)
     emit("calibration_cycles", figures["calibration_cycles"])
     for i in range(6):
         emit(f"weight{i + 1}_lsb", figures[f"weight{i}"] / 64)

@@ -25,19 +25,19 @@ xdc0    fc0    fc0s   vdd 0  bench_logic
 * ------------------------------------------------------------------------------
 * Input through the 200 ohm column driver
 * ------------------------------------------------------------------------------
-* Cycle 0 holds -100 mV and cycle 1 +100 mV, and each plate difference and
-* the residue are straight lines in the input between them (linear within
-* 0.2% over the six thresholds). Cycle 2 ramps at 13.7 mV/ns through 0 V at
-* 260.3 ns, its nominal sampling instant, and stops 1 ns later, before PHIC,
-* because the input trunks couple to the plates. Held levels move 5 ns after
-* the CLK rise.
+* Cycle 0 warms the stage up at -100 mV, cycle 1 holds -100 mV and cycle 2
+* +100 mV, and each plate difference and the residue are straight lines in
+* the input between them (linear within 0.2% over the six thresholds).
+* Cycle 3 ramps at 13.7 mV/ns through 0 V at 360.3 ns, its nominal sampling
+* instant, and stops 1 ns later, before PHIC, because the input trunks couple
+* to the plates. Held levels move 5 ns after the CLK rise.
 .param slope = 13.7e6
-.param zero  = 260.3n
+.param zero  = 360.3n
 .param lead  = 10n
 .param stop  = 1n
-bdiff   vin    0      v = pwl(time, 0, -0.1, 115n, -0.1, 115.1n, 0.1,
-+ 215n, 0.1, 215.1n, {-slope * lead}, {zero - lead}, {-slope * lead},
-+ {zero + stop}, {slope * stop}, 400n, {slope * stop})
+bdiff   vin    0      v = pwl(time, 0, -0.1, 215n, -0.1, 215.1n, 0.1,
++ 315n, 0.1, 315.1n, {-slope * lead}, {zero - lead}, {-slope * lead},
++ {zero + stop}, {slope * stop}, 500n, {slope * stop})
 binp    inps   0      v = {vcm} + v(vin)/2
 binn    inns   0      v = {vcm} - v(vin)/2
 rinp    inps   inp    200
@@ -60,10 +60,10 @@ vhalf   half   0      {vdd / 2}
 save v(vin) v(xdut.phi1e) v(xdut.phic) v(phi2e) v(half) v(resp) v(resn)
 +    v(xdut.tp1) v(xdut.tn1) v(xdut.tp2) v(xdut.tn2) v(xdut.tp3) v(xdut.tn3)
 +    v(xdut.tp4) v(xdut.tn4) v(xdut.tp5) v(xdut.tn5) v(xdut.tp6) v(xdut.tn6)
-* The run starts from an operating point with the designed initial state as
-* its first guess. The first cycle then reads within 0.1 mV of the second,
-* where a start with uic needed a warm-up cycle.
-tran 0.1n 312n 0 5n
+* The run starts from the designed initial state with uic and one warm-up
+* cycle. A start from the operating point saved that cycle, but it stopped
+* with a time step too small at tt with mismatch.
+tran 0.1n 412n 0 5n uic
 
 * Per cycle: PHI1E fall, the input at it and 1 ns earlier, the residue at the
 * next PHI2E fall, and each comparator's plates 50 ps before the PHIC rise.
@@ -78,7 +78,7 @@ let flash5 = v(xdut.tn5) - v(xdut.tp5)
 let flash6 = v(xdut.tn6) - v(xdut.tp6)
 echo "cycle,sample_ns,source_v,early_v,mdac_v,flash1_v,flash2_v,flash3_v,flash4_v,flash5_v,flash6_v" > field.csv
 let cycle = 0
-while cycle <= 2
+while cycle <= 3
   let tclock = cycle * 100n + 30n
   let tsample = -1
   let tlatch = -1

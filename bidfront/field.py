@@ -11,8 +11,8 @@ from bidfront.measure import THRESHOLDS
 
 DECK     = Path(__file__).resolve().parent.parent / "benches" / "model_field.sp"
 RESULT   = "field.csv"
-HELD     = (-0.1, 0.1)           # inputs of cycles 0 and 1, V
-CYCLES   = 3                     # two held levels, the ramp
+HELD     = (-0.1, 0.1)           # inputs of cycles 1 and 2, V
+CYCLES   = 4                     # warm-up, two held levels, the ramp
 COLUMNS  = ["cycle", "sample_ns", "source_v", "early_v", "mdac_v"] + [f"flash{k}_v" for k in range(1, 7)]
 NEAREST  = (2, 3)                # comparators 3 and 4 read the ramp near 0 V
 
@@ -26,7 +26,7 @@ class FieldError(ValueError):
 # ==============================================================================
 
 def rows(path):
-    """Readings of the three cycles, one row each."""
+    """Readings of the four cycles, one row each."""
     path = Path(path)
     if not path.is_file():
         raise FieldError(f"{path} is missing")
@@ -56,18 +56,18 @@ def solve(values):
     input. A comparator trips where its line crosses zero, the residue's
     zero is the input that leaves no residue at code 3, and the ramp cycle's
     reading, mapped back through the same line, is the value that the path
-    sampled.
+    sampled. The first cycle only warms the stage up.
     """
     plates = values[:, 4:]
-    low, high = plates[0], plates[1]
+    low, high = plates[1], plates[2]
     gains = (high - low) / (HELD[1] - HELD[0])
     if np.any(np.abs(gains) < 1e-3):
         raise FieldError("a plate difference does not follow the input")
     offsets = low - gains * HELD[0]
     trips = -offsets / gains
-    sampled = (plates[2] - offsets) / gains
+    sampled = (plates[3] - offsets) / gains
 
-    source, early = values[2, 2], values[2, 3]
+    source, early = values[3, 2], values[3, 3]
     slope = (source - early) / 1e-9
     if not slope > 1e6:
         raise FieldError("the input does not ramp in the last cycle")

@@ -24,6 +24,7 @@ CTH_UNITS     = [5, 3, 1, 1, 3, 5]
 TONE          = 2007
 POINTS        = 4096
 FULL_CODE     = 65535           # 10-bit output with 6 fractional bits
+TOP_CELL      = "cells/bidfront.spice"
 NOMINAL_SEED  = 1               # seed of a run without mismatch
 ERROR_LIMIT   = 10e-3           # OTA input error that still counts as in feedback, V
 
@@ -104,8 +105,8 @@ def environment(name):
 def deck_body(path):
     """A project deck without its title and .end, its bench includes inlined.
 
-    The cells come from the run's netlist, so an include of a cell file is
-    dropped.
+    The leaf cells come from the run's netlist, so an include of a cell file
+    is dropped, but the top cell is not listed and is inlined.
     """
     path = ROOT / path
     if not path.is_file():
@@ -119,7 +120,7 @@ def deck_body(path):
         if words and words[0].lower() == ".end":
             break
         if len(words) == 2 and words[0].lower() == ".include":
-            if words[1].startswith("cells/"):
+            if words[1].startswith("cells/") and words[1] != TOP_CELL:
                 continue
             body += deck_body(words[1]).splitlines()
             continue

@@ -17,14 +17,15 @@ def readings(shifts, delay_mdac, delay_flash, gains=None, offset=0.0):
     trips = THRESHOLDS + np.asarray(shifts)
     source = 0.0049
     early = source - SLOPE * 1e-9
-    held = [-0.1, 0.1]
+    held = [-0.1, -0.1, 0.1]
     rows = []
     for cycle, value in enumerate(held):
         rows.append([cycle, 60.65 + 100 * cycle, value, value, 3.99 * (value + offset)]
                     + list(gains * (value - trips)))
+    rows[0][4] += 0.008
     mdac = source - SLOPE * delay_mdac
     flash = source - SLOPE * delay_flash
-    rows.append([2, 260.65, source, early, 3.99 * (mdac + offset)] + list(gains * (flash - trips)))
+    rows.append([3, 360.65, source, early, 3.99 * (mdac + offset)] + list(gains * (flash - trips)))
     return np.array(rows)
 
 
@@ -78,7 +79,7 @@ def test_missing_result_fails(tmp_path):
 
 def test_garbled_or_short_results_fail(tmp_path):
     values = readings(np.zeros(6), 0.3e-9, 0.3e-9)
-    write(tmp_path / "field.csv", values[:2])
+    write(tmp_path / "field.csv", values[:3])
     with pytest.raises(FieldError):
         field.read(tmp_path)
     write(tmp_path / "field.csv", values, header=COLUMNS[:-1] + ["flash7_v"])
@@ -91,7 +92,7 @@ def test_garbled_or_short_results_fail(tmp_path):
 
 def test_held_input_in_the_ramp_cycle_fails(tmp_path):
     values = readings(np.zeros(6), 0.3e-9, 0.3e-9)
-    values[2, 3] = values[2, 2]
+    values[3, 3] = values[3, 2]
     write(tmp_path / "field.csv", values)
     with pytest.raises(FieldError):
         field.read(tmp_path)

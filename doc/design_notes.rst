@@ -1443,9 +1443,9 @@ The runs were single model runs of `signoff sim` at the corner named.
        ff_cold with seed 1 against 59.74 dB with the fractions kept, and 58.10
        to 58.95 dB against 59.57 to 59.81 dB in the other runs in which the
        back end did not clip.
-     - Not fixed in the bench. The output needs the fractional bits, or the
-       back end one or two bits more, so that the rounding falls after the
-       correction. The bench prints sndr_unrounded_db beside sndr_db.
+     - The engine's corrected code keeps the 6 fractional bits (a 16-bit
+       code, 10 integer bits), so no rounding follows the correction. The
+       model at tt then read 59.60 and 59.71 dB.
    * - At ss_cold the field deck read an MDAC offset of 27.8 and 23.7 mV and
        an MDAC delay of 2.69 and 2.39 ns (seeds 1 and 2), against 0.7 mV and
        0.35 ns at tt, and the six trips up to 32 mV off. Its first cycle, held
@@ -1454,9 +1454,11 @@ The runs were single model runs of `signoff sim` at the corner named.
        clipped at +127 and the SNDR read 53.63 dB. Run once by hand with one
        warm-up cycle added, the same deck gave 0.97 mV, 0.73 ns and shifts
        within 3.6 mV.
-     - Not fixed in the bench, whose field deck is the project's shared one.
-       The deck needs a warm-up cycle or a designed state of its bootstrap
-       plates.
+     - The field deck now runs the whole stage at code 3 from the designed
+       initial state with uic, warms it up for one cycle, and reads two held
+       levels of +-100 mV and the ramp after it. A start from the operating
+       point without the warm-up cycle stopped with a time step too small at
+       tt with mismatch and was given up.
 
 The parameters of each run are written to bidfront.params in its run folder.
 The figures of the runs above, two mismatch samples at each corner, are given
@@ -1533,12 +1535,6 @@ input trunks to the MDAC bottom plates, so an input that moves in the
 amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
-
-The model's SNDR misses the specification's 57 dB in two of eight runs
-(Section 1.2). The correction adder rounds away the fractional bits of the
-step weights, which costs 0.8 to 3.1 dB, and the field deck reads the first
-cycle after its operating point, which at ss_cold gives an MDAC offset and
-delay that drive the back end into clipping.
 
 Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each

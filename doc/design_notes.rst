@@ -1513,6 +1513,63 @@ to 34 s) and the field deck (20 to 31 s), with 3 to 5 s for the OTA and
 capacitance decks and Icarus. It follows the machine's load, and these runs
 shared the machine with other simulations, two or three model runs at a time.
 
+1.7 Field deck and agreement bench
+----------------------------------
+
+The field deck (benches/model_field.sp, read by bidfront/field.py) runs the
+whole stage at forced code 3: one warm-up cycle and one cycle at -100 mV
+from the designed initial state with uic, one at +100 mV, and one in which
+the input ramps at 13.7 mV/ns through 0 V at the nominal sampling instant.
+Each comparator's top-plate difference 50 ps before PHIC and the residue at
+the PHI2E fall are straight lines in the held input, so the plate lines give
+each comparator's trip as drawn, the residue line gives the MDAC offset, and
+the ramp cycle read back through the same lines gives the delay of each path
+after the PHI1E fall. The agreement bench (bidfront/agreement.py) runs the
+stage at 28 forced-code points, four across each code's segment and its
+redundancy, after four warm-up cycles, and the model at the same codes and
+inputs with parameters from the model's block runs in the same folder. The
+failures met on the way are given in the following table. The runs were
+single runs of `signoff sim` at tt or hand runs of the decks that it wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - The first field deck held the sampler, the six comparators, the
+       decoder and the MDAC switches with the OTA outputs tied to VCM. It read
+       an MDAC offset of 0.885 mV referred to the input at tt, while the
+       stage's own residue at code 3 crossed zero at 1.57 mV, because the
+       OTA and its resets add their own charge.
+     - The field deck runs the whole stage and reads the residue itself.
+   * - The transistor residue held by the bench's back end rose 0.8% faster
+       with the input than RESP - RESN at the PHI2E fall (4.029 against 3.997
+       in code 3), from the charge that the back end's own sampling switches
+       inject.
+     - The agreement bench reads RESP - RESN at the PHI2E fall, the stage's
+       output. The sine and ramp benches decode through the same back end
+       with weights measured through it, so the scale cancels there.
+   * - A field deck started from the operating point, without a warm-up
+       cycle, stopped with a time step too small at tt with both mismatch
+       samples, where it had run at tt nominal and at ss_cold by hand.
+     - The deck starts from the designed initial state with uic and one
+       warm-up cycle. Its first cycle after uic read the residue 8 mV off.
+   * - The agreement bench at tt reads 1.946 mV rms against the 1.5 mV row.
+       The transistors minus the model fall from -0.84 mV at code 0 to
+       -2.73 mV at code 6, about 0.42 mV less residue a code step, which is
+       a DAC step about 0.17% under Vr, and rise by about 0.7 mV across each
+       segment, 0.28% more gain than the model's 3.998 from its measured
+       capacitors and the OTA's gain of 2684.
+     - Open. No block run of the model reads the DAC's own step or the
+       closed-loop gain yet. One attempt, listed on the pending list.
+
+The planted circuit fault on the model wires the hold switches of the
+positive Cth bottom plate (xm31 and xm32 of the comparator) to REFA, as the
+track switches above them are, so that plate never crosses and every
+comparator trips near half its threshold. The comparator is not drawn, so
+the fault reaches every deck that the model's block runs simulate.
+
 2. Open failures
 ================
 

@@ -1,0 +1,313 @@
+==========================================================
+bidfront 2.5-bit first pipeline stage, IHP SG13G2 datasheet
+==========================================================
+
+1. Description
+==============
+
+bidfront is the first stage of a 10-bit, 10 MS/s pipelined ADC for the column
+bank of a CMOS image sensor, built on IHP SG13G2 with 1.2 V sg13_lv devices.
+It is a fully differential 2.5-bit stage with an interstage gain of 4 and no
+sample-and-hold. The column signal reaches the MDAC and the flash through
+separate bootstrapped switches, SM and SF, whose on-conductances are ratioed
+as their sampling capacitances, (W/L)SM / (W/L)SF = CSM / CSF = 2.5. Both
+networks sample on their bottom plates, and their top-plate switches open on
+the fall of one early clock, PHI1E, which is the sampling instant of the
+stage. The residue is Vres = 4 Vin - D Vr with D from -3 to +3 and
+Vr = VREFP - VREFN = 0.5 V. Six comparators decide at +-62.5, +-187.5 and
++-312.5 mV, so every decision error inside +-62.5 mV keeps the residue inside
+the back end's range of +-Vr.
+
+The stage holds the cells in the following table. Each is one hand-written
+SPICE subcircuit under cells/. The sampler is drawn (layout/), and every
+bench simulates its extraction. The other cells are simulated from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 66 16
+
+   * - Cell
+     - Contents
+     - Count
+   * - sampler
+     - SM and SF bootstraps, MDAC array of 4 Cu a side (Cu 150 fF), flash
+       Cin (40 fF) and Cth (2.5, 7.5, 12.5 fF) units, PHI1E top-plate
+       switches and their bootstraps, PHI1E driver
+     - 1
+   * - mdac_switches
+     - flip-around, DAC reference and output reset switches
+     - 1
+   * - ota
+     - two-stage Miller OTA, NMOS input pair, rppd nulling resistors
+     - 1
+   * - cmfb
+     - switched-capacitor CMFB on cap_cmim
+     - 1
+   * - comparator
+     - StrongARM latch, Cin and Cth bottom-plate switches, set-reset latch
+     - 6
+   * - clockgen
+     - PHI1, PHI1E, PHIC, PHI2 and PHI2E from both CLK edges
+     - 1
+   * - decoder
+     - PHI1-transparent latch of FORCE and FCODE, override multiplexer, DAC
+       switch drive
+     - 1
+   * - bias
+     - NMOS mirror from IBIAS, OTA and CMFB bias, VCMI replica
+     - 1
+
+The calibration engine (rtl/calibration_engine.sv) is synthesisable
+SystemVerilog. It measures the six step weights at power-up through the
+FORCE and FCODE override and adds them to the back-end code. The real-number
+model of the stage (model/bidfront_model.sv) carries the stage's equations
+with parameters taken from block runs at each corner and mismatch sample.
+
+The signal path is shown below. The 200 ohm column driver, the references,
+the clock and the back end belong to the bench.
+
+.. code-block:: text
+
+              200 ohm  +---------------------------------------------------------+
+    INP, INN --/\/\----|--> SM (bootstrapped) --> MDAC 4 Cu a side               |
+                       |        PHI1E top plates --> mdac_switches --> ota, cmfb --|--> RESP, RESN
+                       |--> SF (bootstrapped) --> 6 x (Cin, Cth) --> 6 comparators |
+                       |        PHI1E top plates          |                        |
+                       |                               decoder <-- FORCE, FCODE2..0|
+                       |                                  +--> T0..T5, DAC drive   |
+                       |   clockgen: CLK -> PHI1, PHI1E, PHIC, PHI2, PHI2E         |
+                       |   bias: IBIAS -> OTA and CMFB bias, VCMI                  |
+                       +---------------------------------------------------------+
+
+2. Ports
+========
+
+The stage has the ports in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, the only supply
+   * - INP, INN
+     - analog in
+     - column signal after the 200 ohm driver, common mode VCM, +-0.25 V a
+       side at full scale (1.0 Vpp differential)
+   * - VREFP, VREFN, VCM
+     - analog in
+     - references, 0.85, 0.35 and 0.60 V
+   * - IBIAS
+     - analog in
+     - 10 uA, sunk by the bias mirror
+   * - CLK
+     - digital in
+     - 10 MHz, 50% duty, high is track, low is amplify
+   * - FORCE, FCODE2..FCODE0
+     - digital in
+     - override of the flash decision with code 0 to 6, taken while PHI1 is
+       high
+   * - RESP, RESN
+     - analog out
+     - residue, valid at the fall of PHI2E
+   * - T0..T5
+     - digital out
+     - thermometer code after the override, valid from the rise of PHI2 to
+       the next rise of PHIC
+   * - PHI2E
+     - digital out
+     - early end of amplify, the back end's sampling edge
+
+The calibration engine has the ports in the following table. It runs on CLK
+and launches on its rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - CLK, asynchronous active-low reset
+   * - start
+     - in
+     - begins the calibration, once after reset
+   * - thermo[5:0]
+     - in
+     - T0..T5 of the stage
+   * - backend[7:0]
+     - in
+     - back-end code of the residue, two's complement, 12 cycles of latency
+   * - force_en, force_code[2:0]
+     - out
+     - to FORCE and FCODE2..FCODE0 (force is a Verilog keyword)
+   * - threshold[2:0], dither[3:0]
+     - out
+     - input that the system holds during calibration: threshold j (1 to 6)
+       plus (dither - 7.5) x 0.061 mV
+   * - busy, done
+     - out
+     - status
+   * - weight0..weight5[13:0]
+     - out
+     - stored step weights, back-end LSB with 6 fractional bits (ideal 8192)
+   * - code[15:0], code_valid
+     - out
+     - corrected output, 10 integer and 6 fractional bits, saturated
+
+3. Operating conditions and ratings
+===================================
+
+The stage is specified over the conditions in the following table. The
+references come from the system and do not move with the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Value
+     - Corner names
+   * - supply VDD
+     - 1.08 to 1.32 V
+     - ss at 1.08 V, ff at 1.32 V
+   * - temperature
+     - -20 to 85 C
+     - ss_hot 85 C, ss_cold and ff_cold -20 C
+   * - process and passives
+     - tt, ss with wcs passives, ff with bcs passives
+     - tt, ss_hot, ss_cold, ff_cold
+   * - sampling rate
+     - 10 MS/s
+     -
+
+The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
+(SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
+|VGD| or |VDS| of any sampler device is @@KIT@@ on the extracted sampler,
+so the stage keeps @@MARGIN@@ of margin to the kit's rating. The project's
+tighter target of the corner's supply plus 50 mV is missed by @@OVER@@ at the
+turn-on of the top-plate bootstraps, and stands on the pending list as out of
+reach after three recorded attempts (design notes, Section 1).
+
+4. Timing and calibration
+=========================
+
+4.1 Clock phases
+----------------
+
+Each 100 ns cycle has the edges in the following table, made by clockgen
+from both CLK edges and counted from the rise of CLK at typical. The gaps
+grow at ss_cold, where the phases come from longer delay chains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Edge
+     - Time (ns)
+     - Action
+   * - PHI2E falls
+     - 0.5
+     - back end samples the residue
+   * - PHI2 falls
+     - 0.8
+     - Cf and DAC switches open
+   * - PHI1, PHI1E rise, PHIC falls
+     - 1.3
+     - track, OTA output reset, comparators reset, decoder latch transparent
+   * - PHI1E falls
+     - 50.3
+     - sampling instant of both networks
+   * - PHI1 falls
+     - 50.8
+     - SM and SF open, flash bottom plates and Cth drive plates move,
+       decoder latch holds
+   * - PHIC rises
+     - 51.8
+     - comparators latch
+   * - PHI2, PHI2E rise
+     - 52.8
+     - amplify with the latched code
+
+4.2 Calibration sequence
+------------------------
+
+After reset and start the engine waits 32 cycles. For each threshold j from
+1 to 6 it then forces code j - 1, waits 16 cycles for the back end's latency
+of 12 cycles, and sums 64 back-end codes, 4 at each of 16 dither levels; it
+then forces code j, waits 16 cycles and subtracts 64 codes taken with the
+same dither sequence. The difference is the weight of step j with 6
+fractional bits. The whole calibration takes 32 + 6 x 2 x (16 + 64) = 992
+cycles. During it the system holds the input at threshold j plus the dither
+offset that the engine names. After done the engine outputs, for each
+sample, the back-end code plus 128 plus the weights of the steps below the
+sample's count of ones, with the thermometer count delayed by the back end's
+latency of 12 cycles.
+
+5. Results
+==========
+
+The results are given in the following table, at every corner that the
+specification names, each labelled with the netlist that made it. Extracted
+means that the drawn sampler was simulated from its extraction with every
+other cell from its schematic. Model means the real-number model with
+parameters from block runs at the same corner and mismatch sample. Every
+figure comes from the clean-clone check named below the table.
+
+@@RESULTS@@
+
+6. Transfer and spectrum
+========================
+
+The forced-code residue transfer of the transistors (extracted sampler) and
+of the model, over each segment's redundancy range at tt, is shown below with
+their difference. The model's parameters come from its own block runs in the
+same run folder.
+
+.. image:: residue_transfer.png
+
+The spectrum of the model's calibrated 4,096-point record of the -1 dBFS
+4.9 MHz tone at tt (mismatch sample 1) and the SNDR against the input
+amplitude, from the same parameters, are shown below. The model's noise is an
+estimate from the OTA's .noise and the sampled kT/C, because ngspice devices
+are silent in transient.
+
+.. image:: model_spectrum.png
+
+.. image:: model_amplitude.png
+
+PSRR and the settling error over the four corners, both on the extracted
+sampler, are shown below.
+
+.. image:: corners.png
+
+7. Layout
+=========
+
+The drawn sampler (layout/sampler.py, KLayout PCells of the kit) is shown
+below. It passes the kit's KLayout DRC deck and LVS against its schematic in
+the sampler's own sign-off configuration.
+
+.. image:: sampler_layout.png
+
+The calibration engine routed by the kit's stock OpenROAD flow is shown
+below.
+
+.. image:: calibration_layout.png
+
+8. Power
+========
+
+@@POWER@@
+
+9. Estimates and open figures
+=============================
+
+@@ESTIMATES@@

@@ -190,10 +190,11 @@ references come from the system and do not move with the supply.
 
 The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
-|VGD| or |VDS| of any sampler device is @@KIT@@ on the extracted sampler,
-so the stage keeps @@MARGIN@@ of margin to the kit's rating. The project's
-tighter target of the corner's supply plus 50 mV is missed by @@OVER@@ at the
-turn-on of the top-plate bootstraps, and stands on the pending list as out of
+|VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.52 V (ff_cold)
+on the extracted sampler, so the stage keeps at least 0.13 V of margin to
+the kit's rating. The project's tighter target of the corner's supply plus
+50 mV is missed, with 175 mV (ss_hot) to 206 mV (ss_cold) over the supply at
+the turn-on of the top-plate bootstraps, and stands on the pending list as out of
 reach after three recorded attempts (design notes, Section 1).
 
 4. Timing and calibration
@@ -261,7 +262,120 @@ other cell from its schematic. Model means the real-number model with
 parameters from block runs at the same corner and mismatch sample. Every
 figure comes from the clean-clone check named below the table.
 
-@@RESULTS@@
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 34 12 12
+
+   * - Figure (row)
+     - Limit
+     - Result
+     - Corners
+     - Netlist
+   * - settling_error
+     - at most 0.5 mV
+     - 0.006 (ss_hot) to 0.036 mV (ff_cold)
+     - all four
+     - extracted
+   * - aperture_mismatch
+     - at most 12 mV
+     - 1.41 (ff_cold) to 2.43 mV (ss_hot)
+     - all four
+     - extracted
+   * - comparator_offset, mean + 3 sigma of 20 seeds
+     - at most 50 mV
+     - 31.0 mV
+     - tt
+     - extracted
+   * - decision_error_mv (goal)
+     - at most 50 mV
+     - 33.5 mV
+     - tt, worst aperture
+     - extracted
+   * - ota_dc_gain
+     - at least 60 dB
+     - 63.2 (ss_hot) to 71.3 dB (ff_cold)
+     - all four
+     - schematic
+   * - ota_phase_margin
+     - at least 55 deg
+     - 80.0 (ff_cold) to 82.3 deg (ss_cold)
+     - all four
+     - schematic
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 108.2 (ff_cold) to 112.4 deg (ss_cold)
+     - all four
+     - schematic
+   * - psrr, two mismatch seeds a corner
+     - at least 46 dB
+     - 51.8 (ff_cold seed 2) to 62.6 dB (ss_cold seed 1)
+     - all four
+     - extracted
+   * - power
+     - at most 3 mW
+     - 1.18 mW
+     - tt
+     - extracted
+   * - conversion_typical
+     - at least 57 dB
+     - 62.2 dB, no transient noise
+     - tt
+     - extracted
+   * - conversion_corners
+     - at most 2 LSB
+     - 0.48 (ff_cold) to 0.53 LSB (tt)
+     - all four
+     - extracted
+   * - startup
+     - at most 32 cycles
+     - 3 cycles
+     - all four
+     - extracted
+   * - sndr_model, two mismatch samples a corner
+     - at least 57 dB
+     - 59.40 (ss_hot sample 1) to 59.89 dB (ss_cold sample 2)
+     - all four
+     - model
+   * - model_agreement
+     - at most 1.5 mV
+     - 1.946 mV rms, missed
+     - tt
+     - model and extracted
+   * - calibration_failures, calibration_cycles
+     - 0, at most 1,024
+     - 0, 992 cycles
+     - none
+     - model
+   * - reset_unknowns
+     - 0
+     - 0
+     - none
+     - RTL
+   * - flow_slack, flow_violations
+     - at least 0 ns, 0
+     - 0.071 ns (fast corner hold), 0
+     - slow and fast cells
+     - routed engine
+   * - sampler_kit_rating (project)
+     - at most 1.65 V
+     - 1.25 (ss_hot) to 1.52 V (ff_cold)
+     - all four
+     - extracted
+   * - sampler_overstress (project)
+     - at most 50 mV
+     - 175 (ss_hot) to 206 mV (ss_cold), missed
+     - all four
+     - extracted
+
+Every figure comes from one run of `bash .ci/run` on a clean clone of commit
+270563e with an empty HOME, started at 17:57 UTC on 2026-12-23, which ended
+with exit 0 and SIGNOFF OPEN for both configurations in 41 minutes and 280
+CPU-minutes. Its per-corner tables are build/signoff/bidfront/spec/table.md
+and build/signoff/sampler/spec/table.md. The open rows are model_agreement
+and sampler_overstress. All four planted faults were caught: the Miller
+capacitor slip by ota_phase_margin, the miswired Cth hold switches by
+sndr_model (16.6 dB), the shortened calibration wait by calibration_failures
+(6) and the dropped flash-switch finger by LVS.
 
 6. Transfer and spectrum
 ========================
@@ -305,9 +419,44 @@ below.
 8. Power
 ========
 
-@@POWER@@
+The stage draws 1.18 mW from VDD at tt while converting the -1 dBFS sine
+(sine bench, extracted sampler), against the specification's 3 mW. Of this,
+the OTA and CMFB take 0.98 mW and the bias mirror 0.15 mW (ota bench,
+schematic, tt). The remaining 0.05 mW or so goes to the six comparators, the
+clock generator, the decoder and the sampler's drivers. The charge drawn from VREFP, VREFN and VCM is the system's and
+is not included.
 
 9. Estimates and open figures
 =============================
 
-@@ESTIMATES@@
+The figures in the following table are estimates, because ngspice devices
+are silent in transient and a switched circuit has no periodic noise
+analysis here. Each is input-referred and differential.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Estimate
+     - tt
+     - corners
+   * - OTA in amplify, .noise through the stage gain (ota bench, schematic)
+     - 111 uV rms
+     - 105 to 125 uV rms
+   * - sampling kT/C of 0.60 pF a side
+     - 117 uV rms
+     - 103 to 122 uV rms
+   * - model noise, both combined
+     - 162 uV rms
+     - 154 to 175 uV rms
+
+The model's SNDR of 59.4 to 59.9 dB therefore rests on these estimates. The
+stretch rows are missed. An SNDR of 60 dB on the model needs the thermal
+noise beside quantization under about 140 uV rms, which takes the OTA under
+about 78 uV rms, more sampling capacitance, or both. A PSRR of 55 dB at every
+corner needs the mirrored drawing of the sampler's P and N halves, since the
+schematic read 62 to 66 dB at tt before the sampler was drawn. The model's
+agreement with the transistors misses its 1.5 mV row by a DAC step about
+0.17% under Vr and a closed-loop gain about 0.28% over the model's, which no
+block run of the model reads yet. The comparator offset of 31.0 mV is inside
+its row and over the design budget of 28 mV.

@@ -66,9 +66,14 @@ says that it is still open.
      - serious
      - Four dither levels a quarter LSB apart in the engine, and analog
        residue differences in the transistor benches.
-     - calibration bench (not built yet, open) and sine bench sndr_db at tt.
-       The transistor half is in place: the sine and ramp benches take the
-       analog difference of the forced residues.
+     - calibration bench and sine bench sndr_db at tt. Sixteen dither levels
+       (P6) replace the four. In the clean-clone check of 270563e the
+       calibration bench read 0 failures in 992 cycles, every weight within
+       0.038 LSB of the model's true step with noise off, and the sine and
+       ramp benches take the analog difference of the forced residues. The
+       dither bounds a weight only to about 1/16 LSB, so 3 of 40 parameter
+       variants tried outside the check missed 0.05 LSB (design notes,
+       Section 2). In place.
    * - R6
      - CLK at 50% duty cannot make the track edges from its rising edge
        alone, and FORCE and FCODE launched in PHI2 reached the DAC late.
@@ -89,7 +94,9 @@ says that it is still open.
        where model and transistors decide differently.
      - serious
      - Forced codes over each segment's redundancy range.
-     - agreement bench, not built yet (open).
+     - agreement bench, 28 forced-code points over each segment's
+       redundancy range. 1.946 mV rms at tt in the check of 270563e against
+       1.5 mV, missed and on the pending list (open).
    * - R9
      - At ss_hot with 55 degrees the settling envelope misses 0.5 mV in the
        window.
@@ -257,7 +264,10 @@ given in the following table.
      - A fault on a model row reruns every model run.
      - serious
      - Model runs under one minute, faults line of 12 CPU-minutes.
-     - the model bench, not built yet (open).
+     - the model bench and its circuit fault. A model run took 64 to 98 s in
+       the check of 270563e, over the one minute, and the fault's eight runs
+       and the other three faults took 279 s together, inside the faults
+       line. Open for the run time, listed as model_run_time.
    * - P3
      - On a machine with 2 cores, 300 CPU-minutes take 150 minutes, past
        CI's limit.
@@ -282,7 +292,8 @@ given in the following table.
      - Four dither levels leave the calibration residual near 57 uV rms.
      - minor
      - Sixteen levels a sixteenth of an LSB apart.
-     - the calibration bench, not built yet (open).
+     - the calibration bench, 16 levels a sixteenth of an LSB apart, 4 codes
+       each: 0 failures, 992 cycles in the check of 270563e. In place.
    * - P7
      - The latch offset multiplier is about 1.8, not 1.4.
      - minor
@@ -294,7 +305,8 @@ given in the following table.
      - minor
      - T(2k-2) + T(2k-1) - 1 with T0 to T5.
      - forced-code checks of the sine and ramp benches, which fail when T
-       does not show the forced code. In place.
+       does not show the forced code, and the model's DAC, which uses the
+       same mapping. In place.
 
 5. Review of the second landing
 ===============================

@@ -457,6 +457,6 @@ about 78 uV rms, more sampling capacitance, or both. A PSRR of 55 dB at every
 corner needs the mirrored drawing of the sampler's P and N halves, since the
 schematic read 62 to 66 dB at tt before the sampler was drawn. The model's
 agreement with the transistors misses its 1.5 mV row by a DAC step about
-0.17% under Vr and a closed-loop gain about 0.28% over the model's, which no
+0.08% under Vr and a closed-loop gain about 0.07% over the model's, which no
 block run of the model reads yet. The comparator offset of 31.0 mV is inside
 its row and over the design budget of 28 mV.

@@ -1513,6 +1513,12 @@ to 34 s) and the field deck (20 to 31 s), with 3 to 5 s for the OTA and
 capacitance decks and Icarus. It follows the machine's load, and these runs
 shared the machine with other simulations, two or three model runs at a time.
 
+Those runs were made with the first field deck and with the rounding
+correction adder. In the clean-clone check of 270563e, with the whole-stage
+field deck and the fractional bits kept, the model read 59.40 (ss_hot seed 1)
+to 59.89 dB (ss_cold seed 2), every run over the 57 dB row, and a run took
+64 to 98 s.
+
 1.7 Field deck and agreement bench
 ----------------------------------
 
@@ -1558,9 +1564,9 @@ single runs of `signoff sim` at tt or hand runs of the decks that it wrote.
    * - The agreement bench at tt reads 1.946 mV rms against the 1.5 mV row.
        The transistors minus the model fall from -0.84 mV at code 0 to
        -2.73 mV at code 6, about 0.42 mV less residue a code step, which is
-       a DAC step about 0.17% under Vr, and rise by about 0.7 mV across each
-       segment, 0.28% more gain than the model's 3.998 from its measured
-       capacitors and the OTA's gain of 2684.
+       a DAC step about 0.08% under Vr, and rise by about 0.7 mV across each
+       segment, 0.07% more gain than the model's (3.9974 against 3.9946 in
+       code 3).
      - Open. No block run of the model reads the DAC's own step or the
        closed-loop gain yet. One attempt, listed on the pending list.
 

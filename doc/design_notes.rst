@@ -1599,6 +1599,11 @@ amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
 
+The model agrees with the transistors on the forced residue curve to
+1.946 mV rms at tt against the 1.5 mV row (Section 1.7), and a model run
+takes 64 to 98 s against the plan's one minute, most of it in the comparator
+and field decks. Both stand on the pending list.
+
 Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each
 weight, a difference of two averages, within about 1/16 LSB (0.0625 LSB). The

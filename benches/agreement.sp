@@ -18,10 +18,9 @@ vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 * ------------------------------------------------------------------------------
 * Forced codes and held inputs of each point
 * ------------------------------------------------------------------------------
-* agreement_sources.spice is written by the agreement bench into the run
-* folder. It holds vforce, vfc2 to vfc0 and vheld as PWL sources, 4 warm-up
-* cycles and 28 points, so the run ends after the last point's PHI2E fall.
-.include agreement_sources.spice
+* The agreement bench appends vforce, vfc2 to vfc0 and vheld as PWL
+* sources, 4 warm-up cycles and 28 points, so the run ends after the last
+* point's PHI2E fall.
 xdforce force  forces vdd 0  bench_logic
 xdc2    fc2    fc2s   vdd 0  bench_logic
 xdc1    fc1    fc1s   vdd 0  bench_logic

@@ -8,14 +8,13 @@ import sys
 
 import numpy as np
 
-from bidfront import decks, measure
+from bidfront import measure, model
 from bidfront.bench import StageRecord, emit
-from bidfront.decks import DeckError
 from bidfront.measure import THRESHOLDS, MeasureError
+from bidfront.model import ModelError
 from bidfront.rawfile import RawError, read
 
 DECK       = "benches/agreement.sp"
-SOURCES    = "agreement_sources.spice"
 WARM       = 4             # warm-up cycles at the first point
 PER_CODE   = 4             # points across each segment's range
 REDUNDANCY = 0.0625        # each segment runs this far past its thresholds, V
@@ -88,9 +87,10 @@ def sources(schedule):
 # ==============================================================================
 
 def transistor_curve(schedule):
-    directory = decks.folder()
-    (directory / SOURCES).write_text(sources(schedule))
-    decks.run(DECK, "agreement", ["bench.raw"])
+    directory = model.run_directory()
+    (directory / "bench.raw").unlink(missing_ok=True)
+    body = model.deck_body(DECK) + "\n" + sources(schedule)
+    model.simulate("agreement", model.deck("agreement bench, forced-code residue curve", body))
     try:
         vectors = read(directory / "bench.raw", ["time", "v(clk)", "v(phi2e)", "v(holdp)",
                                                  "v(holdn)", "v(resp)", "v(resn)", "v(vin)",
@@ -121,10 +121,10 @@ def transistor_curve(schedule):
 # ==============================================================================
 
 def model_curve(schedule, parameters):
-    directory = decks.folder()
+    directory = model.run_directory()
     (directory / "points.txt").write_text("".join(f"{code} {value:.9e}\n" for code, value in schedule))
     binary = directory / "agreement.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(binary)] + [str(decks.ROOT / name) for name in MODEL]
+    compile_command = ["iverilog", "-g2012", "-o", str(binary)] + [str(model.ROOT / name) for name in MODEL]
     run_command = ["vvp", "-n", str(binary), f"+params={parameters}", "+noise=0",
                    "+points=points.txt", "+out=model_curve.csv"]
     for command in (compile_command, run_command):
@@ -161,14 +161,11 @@ def write_curves(path, schedule, transistors, model):
 
 
 def run():
-    # imported here, because the model bench imports this module's neighbours
-    from bidfront import model
-
     schedule = points()
     parameters = model.parameters()["path"]
     transistors = transistor_curve(schedule)
     curve = model_curve(schedule, parameters)
-    write_curves(decks.folder() / "agreement.csv", schedule, transistors, curve)
+    write_curves(model.run_directory() / "agreement.csv", schedule, transistors, curve)
     difference = transistors - curve
     emit("points", len(schedule))
     emit("worst_mv", float(np.max(np.abs(difference))) * 1e3)
@@ -178,10 +175,9 @@ def run():
 def main(argv=None):
     argparse.ArgumentParser(description="model against transistors on the forced residue curve"
                             ).parse_args(argv)
-    from bidfront.model import ModelError
     try:
         run()
-    except (AgreementError, DeckError, MeasureError, ModelError, OSError) as error:
+    except (AgreementError, MeasureError, ModelError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
     return 0

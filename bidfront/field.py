@@ -9,7 +9,6 @@ import numpy as np
 
 from bidfront.measure import THRESHOLDS
 
-DECK     = Path(__file__).resolve().parent.parent / "benches" / "model_field.sp"
 RESULT   = "field.csv"
 HELD     = (-0.1, 0.1)           # inputs of cycles 1 and 2, V
 CYCLES   = 4                     # warm-up, two held levels, the ramp

@@ -74,7 +74,7 @@ def test_curves_of_unequal_length_fail():
 def test_model_curve_follows_four_times_the_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     schedule = [(3, -0.1), (3, 0.1), (0, -0.4), (6, 0.4)]
-    parameters = agreement.decks.ROOT / PARAMETERS
+    parameters = agreement.model.ROOT / PARAMETERS
     curve = agreement.model_curve(schedule, parameters)
     ideal = np.array([4 * value - (code - 3) * 0.5 for code, value in schedule])
     assert curve == pytest.approx(ideal, abs=0.02)

@@ -191,7 +191,7 @@ references come from the system and do not move with the supply.
 The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
 |VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.52 V (ff_cold)
-on the extracted sampler, so the stage keeps at least 0.13 V of margin to
+on the extracted sampler (overstress bench, clean-clone check of 270563e), so the stage keeps at least 0.13 V of margin to
 the kit's rating. The project's tighter target of the corner's supply plus
 50 mV is missed, with 175 mV (ss_hot) to 206 mV (ss_cold) over the supply at
 the turn-on of the top-plate bootstraps, and stands on the pending list as out of
@@ -398,7 +398,8 @@ are silent in transient.
 .. image:: model_amplitude.png
 
 PSRR and the settling error over the four corners, both on the extracted
-sampler, are shown below.
+sampler in the clean-clone check of 270563e, are shown below. The plots of
+this section are made by `make figures` from that check's run folders.
 
 .. image:: corners.png
 
@@ -420,7 +421,8 @@ below.
 ========
 
 The stage draws 1.18 mW from VDD at tt while converting the -1 dBFS sine
-(sine bench, extracted sampler), against the specification's 3 mW. Of this,
+(sine bench, extracted sampler, clean-clone check of 270563e), against the
+specification's 3 mW. Of this,
 the OTA and CMFB take 0.98 mW and the bias mirror 0.15 mW (ota bench,
 schematic, tt). The remaining 0.05 mW or so goes to the six comparators, the
 clock generator, the decoder and the sampler's drivers. The charge drawn from VREFP, VREFN and VCM is the system's and
@@ -431,7 +433,8 @@ is not included.
 
 The figures in the following table are estimates, because ngspice devices
 are silent in transient and a switched circuit has no periodic noise
-analysis here. Each is input-referred and differential.
+analysis here. Each is input-referred and differential, and each comes from
+the clean-clone check of 270563e (ota bench on the schematic, model bench).
 
 .. list-table::
    :header-rows: 1

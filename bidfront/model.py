@@ -747,6 +747,20 @@ def cpu_seconds(*who):
     return total
 
 
+def mdac_offset(zero, caps, vr):
+    """Input-referred MDAC offset of the model from the field deck's zero, V.
+
+    The field deck finds the input that leaves no residue at code 3, where
+    capacitor 1 is driven up and capacitor 3 down. That zero already holds
+    the DAC's own (c1 - c3) Vr, which the model's charge adds again, so it
+    is taken out here.
+    """
+    sampled = caps["c1"] + caps["c2"] + caps["c3"] + caps["c4"]
+    if not sampled > 0:
+        raise ModelError(f"sampled capacitance {sampled:.3g} F is not positive")
+    return zero + (caps["c1"] - caps["c3"]) * vr / sampled
+
+
 def parameters():
     """Block runs of this corner and sample, written to the parameter file."""
     directory = run_directory()
@@ -770,7 +784,7 @@ def parameters():
     values = {"vr": vr, "gain": gain, "cubic": cubic, "window": window, "noise": noise,
               "tau": 1 / (2 * math.pi * loop["fcross_hz"]),
               "delay_mdac": drawn["delay_mdac"], "delay_flash": drawn["delay_flash"],
-              "offset": drawn["offset"]}
+              "offset": mdac_offset(drawn["offset"], caps, vr)}
     values.update({name: caps[name] for name in ("c1", "c2", "c3", "c4", "cp")})
     for k in range(1, 7):
         values[f"trip{k}"] = trips[k - 1] + drawn[f"shift{k}"]
@@ -811,7 +825,8 @@ def run():
         emit(f"shift{k}_mv", drawn[f"shift{k}"] * 1e3)
         emit(f"trip{k}_mv", values[f"trip{k}"] * 1e3)
     emit("offset_mv", worst_offset(offsets) * 1e3)
-    emit("mdac_offset_mv", drawn["offset"] * 1e3)
+    emit("field_zero_mv", drawn["offset"] * 1e3)
+    emit("mdac_offset_mv", values["offset"] * 1e3)
     emit("delay_mdac_ps", drawn["delay_mdac"] * 1e12)
     emit("delay_flash_ps", drawn["delay_flash"] * 1e12)
 

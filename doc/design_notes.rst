@@ -1561,20 +1561,81 @@ single runs of `signoff sim` at tt or hand runs of the decks that it wrote.
        samples, where it had run at tt nominal and at ss_cold by hand.
      - The deck starts from the designed initial state with uic and one
        warm-up cycle. Its first cycle after uic read the residue 8 mV off.
-   * - The agreement bench at tt reads 1.946 mV rms against the 1.5 mV row.
-       The transistors minus the model fall from -0.84 mV at code 0 to
-       -2.73 mV at code 6, about 0.42 mV less residue a code step, which is
-       a DAC step about 0.08% under Vr, and rise by about 0.7 mV across each
-       segment, 0.07% more gain than the model's (3.9974 against 3.9946 in
-       code 3).
-     - Open. No block run of the model reads the DAC's own step or the
-       closed-loop gain yet. One attempt, listed on the pending list.
+   * - The agreement bench at tt read 1.946 mV rms against the 1.5 mV row.
+       The transistors minus the model fell from -0.84 mV at code 0 to
+       -2.73 mV at code 6 and read -1.72 mV on average in code 3, where the
+       field deck's own residue line and the transistor points agree within
+       0.04 mV. The field deck's zero at code 3 already holds the DAC term
+       (c1 - c3) Vr / c4, 1.76 mV at the output with c1 and c3 0.53 fF
+       apart on the extraction, and the model's charge added it a second
+       time on top of the offset.
+     - The model's offset is the field deck's zero plus (c1 - c3) Vr / csum
+       (bidfront.model.mdac_offset, with tests), so the model's residue is
+       zero at the same input in code 3. The same agreement run then read
+       0.885 mV rms and 1.63 mV at worst (signoff sim at tt).
+
+A fit of both curves of that run with one gain and one offset a code shows
+what remains. The transistor steps are 498.99 mV for capacitor 1 and 500.76
+to 500.78 mV for capacitors 2 and 3, the model's 498.23 and 499.99 mV, so the
+capacitor ratios agree and every step is 0.153% larger in the transistors.
+The gain inside a segment is 3.99736 against 3.99460, 0.069% larger. The
+summing-node difference saved at the PHI2E fall in a rerun of the same deck
+rises by 0.34 mV a volt of output in a straight-line fit, against the gain
+curve's 0.37 mV a volt (2,684 V/V), and falls by 0.41 mV a volt of input at
+a fixed output, an input-dependent term that the model does not hold. The remaining 0.885 mV rms is that slope in
+code, about 0.42 mV a step.
 
 The planted circuit fault on the model wires the hold switches of the
 positive Cth bottom plate (xm31 and xm32 of the comparator) to REFA, as the
 track switches above them are, so that plate never crosses and every
 comparator trips near half its threshold. The comparator is not drawn, so
 the fault reaches every deck that the model's block runs simulate.
+
+1.8 Run time of the model bench
+-------------------------------
+
+A model run took 64 to 98 s in the clean-clone check of 270563e, eight runs
+sharing the machine with the stage benches, against the plan's one minute.
+Run alone at tt, the OTA and capacitance decks take 4 s, the comparator deck
+20 s for its six cycles and the field deck 35 to 39 s for its four, and
+Icarus under 1 s. ngspice's own account of the field deck (rusage) gives
+34.2 s of its 38.9 s to loading the device equations, over 2,606 time points
+and 9,464 Newton iterations, so its cost is the number of devices times the
+iterations, about 600 PSP transistors of the whole stage (222 in the six
+comparators, 170 in the decoder, 86 in the sampler, 56 in the clock
+generator). The attempts are given in the following table. Each was a hand
+run of the field deck that signoff wrote at tt, three runs at a time on the
+eight cores, against 35.1 s for the deck as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Attempt
+     - Result
+   * - The warm-up cycle replaced by a first hold phase of 40 ns and of 25 ns
+       before the first held level, 17 and 21% fewer simulated nanoseconds.
+     - 33.1 and 31.5 s. The first held residue read -0.39413 and -0.39441 V
+       against -0.39350 V after the warm-up cycle, 0.63 and 0.91 mV off,
+       because the bias and the bootstraps are still settling from the
+       initial state. Not taken.
+   * - KLU in place of the Sparse solver, at the same gear integration and
+       reltol 3e-4.
+     - 37.0 s with the same readings to six digits, since the matrix
+       factor and solve take under 4 s of the run. Not taken.
+   * - Parts of the stage removed in turn to find where the time goes: the
+       six comparators' PHIC tied low, so no latch decides, and the OTA and
+       CMFB replaced by 10 kohm loads.
+     - 46.2 s with the latches still against 46.0 s for the deck as it
+       stands, both beside two model runs, and 35.1 s without the OTA. No
+       one block carries the cost. Not taken.
+
+A field deck without the decoder's latches, steps and multiplexer (about 86
+of its transistors, the DAC drives kept) would save about 14%, and a
+five-step search in the comparator deck, with the trips to 2 mV, about 3 s.
+Both together leave a run near 50 s alone, which in a loaded check reaches
+about the 64 s of today, so the row stays on the pending list with these
+records. The check's whole cost stays inside its 300 CPU-minutes.
 
 2. Open failures
 ================
@@ -1599,10 +1660,9 @@ amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
 
-The model agrees with the transistors on the forced residue curve to
-1.946 mV rms at tt against the 1.5 mV row (Section 1.7), and a model run
-takes 64 to 98 s against the plan's one minute, most of it in the comparator
-and field decks. Both stand on the pending list.
+A model run takes 64 to 98 s in the check against the plan's one minute,
+most of it in the comparator and field decks, after three recorded attempts
+(Section 1.8), and stands on the pending list.
 
 Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each

@@ -346,3 +346,33 @@ def test_sine_record_fails_when_the_model_refuses_its_parameters(tmp_path, monke
     path.write_text("vr 0.5\nc1 150e-15\n")
     with pytest.raises(ModelError, match="vvp exited with 1"):
         model.sine_record(path, 1)
+
+
+# ------------------------------------------------------------------------------
+# MDAC offset
+# ------------------------------------------------------------------------------
+
+def test_mdac_offset_takes_the_dac_step_out_of_the_field_zero():
+    caps = {"c1": 151e-15, "c2": 150e-15, "c3": 149e-15, "c4": 150e-15}
+    offset = model.mdac_offset(1e-3, caps, 0.5)
+    assert offset == pytest.approx(1e-3 + 2e-15 * 0.5 / 600e-15, rel=1e-9)
+
+    # a DAC mismatch of the other sign moves it the other way
+    caps["c1"], caps["c3"] = caps["c3"], caps["c1"]
+    assert model.mdac_offset(1e-3, caps, 0.5) == pytest.approx(1e-3 - 2e-15 * 0.5 / 600e-15, rel=1e-9)
+
+
+def test_mdac_offset_solves_the_model_charge_to_zero_at_the_field_zero():
+    caps = {"c1": 152e-15, "c2": 150e-15, "c3": 148e-15, "c4": 150e-15}
+    zero_input = -2e-3
+    offset = model.mdac_offset(-zero_input, caps, 0.5)
+    sampled = sum(caps.values())
+    charge = sampled * (zero_input + offset) - (caps["c1"] - caps["c3"]) * 0.5
+    assert abs(charge) < 1e-24
+
+
+def test_mdac_offset_refuses_missing_capacitors():
+    with pytest.raises(KeyError):
+        model.mdac_offset(0.0, {"c1": 1e-13}, 0.5)
+    with pytest.raises(model.ModelError):
+        model.mdac_offset(0.0, {"c1": 0.0, "c2": 0.0, "c3": 0.0, "c4": 0.0}, 0.5)

@@ -191,7 +191,7 @@ references come from the system and do not move with the supply.
 The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
 |VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.52 V (ff_cold)
-on the extracted sampler (overstress bench, clean-clone check of 270563e), so the stage keeps at least 0.13 V of margin to
+on the extracted sampler (overstress bench, clean-clone check of b8b61f7), so the stage keeps at least 0.13 V of margin to
 the kit's rating. The project's tighter target of the corner's supply plus
 50 mV is missed, with 175 mV (ss_hot) to 206 mV (ss_cold) over the supply at
 the turn-on of the top-plate bootstraps, and stands on the pending list as out of
@@ -333,12 +333,12 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - sndr_model, two mismatch samples a corner
      - at least 57 dB
-     - 59.40 (ss_hot sample 1) to 59.89 dB (ss_cold sample 2)
+     - 59.54 (ss_hot sample 2) to 59.89 dB (ff_cold sample 1)
      - all four
      - model
    * - model_agreement
      - at most 1.5 mV
-     - 1.946 mV rms, missed
+     - 0.885 mV rms, 1.63 mV at worst
      - tt
      - model and extracted
    * - calibration_failures, calibration_cycles
@@ -368,11 +368,12 @@ figure comes from the clean-clone check named below the table.
      - extracted
 
 Every figure comes from one run of `bash .ci/run` on a clean clone of commit
-270563e with an empty HOME, started at 17:57 UTC on 2026-12-23, which ended
-with exit 0 and SIGNOFF OPEN for both configurations in 41 minutes and 280
-CPU-minutes. Its per-corner tables are build/signoff/bidfront/spec/table.md
-and build/signoff/sampler/spec/table.md. The open rows are model_agreement
-and sampler_overstress. All four planted faults were caught: the Miller
+b8b61f7 with an empty HOME, started at 21:26 UTC on 2026-12-23, which ended
+with exit 0 in 41 minutes and 277 CPU-minutes, with SIGNOFF PASS for the
+stage's configuration and SIGNOFF OPEN for the sampler's. Its per-corner
+tables are build/signoff/bidfront/spec/table.md and
+build/signoff/sampler/spec/table.md. The open row is sampler_overstress, and
+the two stretch rows are printed and missed. All four planted faults were caught: the Miller
 capacitor slip by ota_phase_margin, the miswired Cth hold switches by
 sndr_model (16.6 dB), the shortened calibration wait by calibration_failures
 (6) and the dropped flash-switch finger by LVS.
@@ -398,7 +399,7 @@ are silent in transient.
 .. image:: model_amplitude.png
 
 PSRR and the settling error over the four corners, both on the extracted
-sampler in the clean-clone check of 270563e, are shown below. The plots of
+sampler in the clean-clone check of b8b61f7, are shown below. The plots of
 this section are made by `make figures` from that check's run folders.
 
 .. image:: corners.png
@@ -421,7 +422,7 @@ below.
 ========
 
 The stage draws 1.18 mW from VDD at tt while converting the -1 dBFS sine
-(sine bench, extracted sampler, clean-clone check of 270563e), against the
+(sine bench, extracted sampler, clean-clone check of b8b61f7), against the
 specification's 3 mW. Of this,
 the OTA and CMFB take 0.98 mW and the bias mirror 0.15 mW (ota bench,
 schematic, tt). The remaining 0.05 mW or so goes to the six comparators, the
@@ -434,7 +435,7 @@ is not included.
 The figures in the following table are estimates, because ngspice devices
 are silent in transient and a switched circuit has no periodic noise
 analysis here. Each is input-referred and differential, and each comes from
-the clean-clone check of 270563e (ota bench on the schematic, model bench).
+the clean-clone check of b8b61f7 (ota bench on the schematic, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +446,7 @@ the clean-clone check of 270563e (ota bench on the schematic, model bench).
      - corners
    * - OTA in amplify, .noise through the stage gain (ota bench, schematic)
      - 111 uV rms
-     - 105 to 125 uV rms
+     - 105 to 124 uV rms
    * - sampling kT/C of 0.60 pF a side
      - 117 uV rms
      - 103 to 122 uV rms
@@ -453,13 +454,14 @@ the clean-clone check of 270563e (ota bench on the schematic, model bench).
      - 162 uV rms
      - 154 to 175 uV rms
 
-The model's SNDR of 59.4 to 59.9 dB therefore rests on these estimates. The
+The model's SNDR of 59.5 to 59.9 dB therefore rests on these estimates. The
 stretch rows are missed. An SNDR of 60 dB on the model needs the thermal
 noise beside quantization under about 140 uV rms, which takes the OTA under
 about 78 uV rms, more sampling capacitance, or both. A PSRR of 55 dB at every
 corner needs the mirrored drawing of the sampler's P and N halves, since the
-schematic read 62 to 66 dB at tt before the sampler was drawn. The model's
-agreement with the transistors misses its 1.5 mV row by a DAC step about
-0.08% under Vr and a closed-loop gain about 0.07% over the model's, which no
-block run of the model reads yet. The comparator offset of 31.0 mV is inside
+schematic read 62 to 66 dB at tt before the sampler was drawn. The model agrees
+with the transistors within its 1.5 mV row, and what remains of its 0.885 mV
+rms is a step about 0.15% larger and an in-segment gain about 0.07% larger in
+the transistors than in the model, about 0.42 mV a code step (design notes,
+Section 1.7). The comparator offset of 31.0 mV is inside
 its row and over the design budget of 28 mV.

@@ -1517,7 +1517,9 @@ Those runs were made with the first field deck and with the rounding
 correction adder. In the clean-clone check of 270563e, with the whole-stage
 field deck and the fractional bits kept, the model read 59.40 (ss_hot seed 1)
 to 59.89 dB (ss_cold seed 2), every run over the 57 dB row, and a run took
-64 to 98 s.
+64 to 98 s. In the clean-clone check of b8b61f7, with the offset of Section
+1.7 corrected, it read 59.54 (ss_hot seed 2) to 59.89 dB (ff_cold seed 1),
+and a run took 58.0 to 63.7 s.
 
 1.7 Field deck and agreement bench
 ----------------------------------
@@ -1594,8 +1596,9 @@ the fault reaches every deck that the model's block runs simulate.
 1.8 Run time of the model bench
 -------------------------------
 
-A model run took 64 to 98 s in the clean-clone check of 270563e, eight runs
-sharing the machine with the stage benches, against the plan's one minute.
+A model run took 64 to 98 s in the clean-clone check of 270563e and 58.0 to
+63.7 s in that of b8b61f7, five of its eight runs over the plan's one minute,
+each sharing the machine with the stage benches.
 Run alone at tt, the OTA and capacitance decks take 4 s, the comparator deck
 20 s for its six cycles and the field deck 35 to 39 s for its four, and
 Icarus under 1 s. ngspice's own account of the field deck (rusage) gives
@@ -1660,7 +1663,7 @@ amplify phase moves the residue (Section 1), and its P and N halves are not
 mirror images, so its PSRR on the extraction lies under the schematic's.
 Both are left to the redraw of the sampler.
 
-A model run takes 64 to 98 s in the check against the plan's one minute,
+A model run takes 58 to 64 s in the check against the plan's one minute,
 most of it in the comparator and field decks, after three recorded attempts
 (Section 1.8), and stands on the pending list.
 

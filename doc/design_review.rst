@@ -67,7 +67,7 @@ says that it is still open.
      - Four dither levels a quarter LSB apart in the engine, and analog
        residue differences in the transistor benches.
      - calibration bench and sine bench sndr_db at tt. Sixteen dither levels
-       (P6) replace the four. In the clean-clone check of 270563e the
+       (P6) replace the four. In the clean-clone check of b8b61f7 the
        calibration bench read 0 failures in 992 cycles, every weight within
        0.038 LSB of the model's true step with noise off, and the sine and
        ramp benches take the analog difference of the forced residues. The
@@ -95,8 +95,9 @@ says that it is still open.
      - serious
      - Forced codes over each segment's redundancy range.
      - agreement bench, 28 forced-code points over each segment's
-       redundancy range. 1.946 mV rms at tt in the check of 270563e against
-       1.5 mV, missed and on the pending list (open).
+       redundancy range. 0.885 mV rms at tt in the check of b8b61f7 against
+       1.5 mV, after the model's offset stopped counting the DAC term of
+       code 3 twice (1.946 mV in the check of 270563e). In place.
    * - R9
      - At ss_hot with 55 degrees the settling envelope misses 0.5 mV in the
        window.
@@ -264,10 +265,12 @@ given in the following table.
      - A fault on a model row reruns every model run.
      - serious
      - Model runs under one minute, faults line of 12 CPU-minutes.
-     - the model bench and its circuit fault. A model run took 64 to 98 s in
-       the check of 270563e, over the one minute, and the fault's eight runs
-       and the other three faults took 279 s together, inside the faults
-       line. Open for the run time, listed as model_run_time.
+     - the model bench and its circuit fault. A model run took 58 to 64 s in
+       the check of b8b61f7, over the one minute in five of the eight runs,
+       and the fault's eight runs and the other three faults took 290 s
+       together, inside the faults line. Open for the run time after three
+       recorded attempts (design notes, Section 1.8), listed as
+       model_run_time.
    * - P3
      - On a machine with 2 cores, 300 CPU-minutes take 150 minutes, past
        CI's limit.
@@ -293,7 +296,7 @@ given in the following table.
      - minor
      - Sixteen levels a sixteenth of an LSB apart.
      - the calibration bench, 16 levels a sixteenth of an LSB apart, 4 codes
-       each: 0 failures, 992 cycles in the check of 270563e. In place.
+       each: 0 failures, 992 cycles in the check of b8b61f7. In place.
    * - P7
      - The latch offset multiplier is about 1.8, not 1.4.
      - minor

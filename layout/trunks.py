@@ -316,6 +316,63 @@ def skew(results, net):
 
 
 # ==============================================================================
+# RC extraction
+# ==============================================================================
+# Magic's RC extraction splits each net into pieces NET__* joined by
+# resistors. The bootstrap drives its gate net through the device whose other
+# channel terminal is the boost plate, and a switch is named by its plate net.
+
+BOOST_PLATE = re.compile(r"xboost_t[pn]_boost")
+
+
+def extracted(text, net):
+    """Resistance of Magic's network from the bootstrap driver to each switch gate, in ohms."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+
+    def base(node):
+        return node.split("__")[0]
+
+    resistors, gates, roots = [], {}, set()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Rr" and base(words[1]) == net == base(words[2]):
+            resistors.append((words[1], words[2], float(words[3])))
+        if len(words) >= 6 and words[5].startswith("sg13_lv"):
+            drain, gate, source = words[1:4]
+            plates = [n for n in (drain, source) if NETS[net].fullmatch(base(n))]
+            if base(gate) == net and plates:
+                gates["x" + base(plates[0]).lower()] = gate
+            for a, b in ((drain, source), (source, drain)):
+                if base(a) == net and BOOST_PLATE.fullmatch(base(b)):
+                    roots.add(a)
+    if not resistors or not gates:
+        raise TrunkError(f"the RC extraction holds no resistor network of {net}")
+    if len(roots) != 1:
+        raise TrunkError(f"{net} has {len(roots)} bootstrap driver pieces in the RC extraction")
+    nodes = sorted({n for a, b, _ in resistors for n in (a, b)} | set(gates.values()) | roots)
+    index = {node: k for k, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        ia, ib = index[a], index[b]
+        conductance[ia, ia] += 1 / ohms
+        conductance[ib, ib] += 1 / ohms
+        conductance[ia, ib] -= 1 / ohms
+        conductance[ib, ia] -= 1 / ohms
+    root = index[roots.pop()]
+    keep = [k for k in range(len(nodes)) if k != root]
+    reduced = conductance[np.ix_(keep, keep)]
+    if np.linalg.matrix_rank(reduced) < len(keep):
+        raise TrunkError(f"part of {net} is not connected in the RC extraction")
+    transfer = np.linalg.inv(reduced)
+    return {name: transfer[keep.index(index[node]), keep.index(index[node])] for name, node in gates.items()}
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
@@ -326,6 +383,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/trunks.gds", help="scratch GDS of the drawing")
     parser.add_argument("--tech", default=MAGIC_TECH, help="the kit's Magic extraction file")
     parser.add_argument("--nets", nargs="+", default=list(NETS))
+    parser.add_argument("--rc", help="Magic's RC extraction, whose resistances are printed beside")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.tech) as handle:
@@ -343,6 +401,9 @@ def main(argv=None):
             for corner in ("typical", "high"):
                 boxes, vias, root, taps = gate_net(top, lines, net, kit[corner])
                 found[corner] = Network(boxes, vias, root, taps, kit[corner]).solve(wiring[net] * 1e-15)
+            if arguments.rc:
+                with open(arguments.rc) as handle:
+                    found["extracted"] = extracted(handle.read(), net)
             rows.append((net, found))
     except (OSError, CouplingError, TrunkError) as error:
         print(f"trunks: {error}", file=sys.stderr)
@@ -353,12 +414,13 @@ def main(argv=None):
           f"and {kit['high']['metal3'] * 1000:.0f} mOhm/sq (high), via {kit['typical']['via3']:.0f} "
           f"and {kit['high']['via3']:.0f} ohm")
     print(f"{'net':<9}{'switch':<8}{'R typ (ohm)':>13}{'R high (ohm)':>14}{'Elmore typ (ps)':>17}"
-          f"{'Elmore high (ps)':>18}")
+          f"{'Elmore high (ps)':>18}" + (f"{'R RC extraction (ohm)':>23}" if arguments.rc else ""))
     for net, found in rows:
         for name in sorted(found["typical"], key=lambda n: (n != MDAC_SWITCH[net], n)):
             typical, high = found["typical"][name], found["high"][name]
             print(f"{net:<9}{name:<8}{typical[0]:>13.1f}{high[0]:>14.1f}{typical[1] * 1e12:>17.2f}"
-                  f"{high[1] * 1e12:>18.2f}")
+                  f"{high[1] * 1e12:>18.2f}" +
+                  (f"{found['extracted'].get(name, float('nan')):>23.1f}" if arguments.rc else ""))
     for net, found in rows:
         latest, typical = skew(found["typical"], net)
         _, high = skew(found["high"], net)

@@ -84,3 +84,10 @@ def test_kit_values_by_corner_and_a_missing_one_fails():
     assert kit["high"]["via3"] == pytest.approx(20.0)
     with pytest.raises(trunks.TrunkError, match="no typical value for metal2"):
         trunks.kit_values("variants (),(lvs)\n resist (allm3)/metal3 88\n")
+
+
+def test_rc_extraction_resistance_from_the_bootstrap_driver():
+    found = trunks.extracted((CASES / "trunks_rc.spice").read_text(), "gate_tp")
+    assert found == {"xtmp": pytest.approx(60.0), "xtp1": pytest.approx(90.0)}
+    with pytest.raises(trunks.TrunkError, match="no resistor network of gate_tn"):
+        trunks.extracted((CASES / "trunks_rc.spice").read_text(), "gate_tn")

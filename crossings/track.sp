@@ -14,10 +14,16 @@
 * Cycle plan
 * ------------------------------------------------------------------------------
 * Cycle n starts with the CLK rise at 10 + 100 n ns, and the sampler tracks
-* while CLK is high. Both inputs sit at VCM. In the track phase of cycle 2
-* every switch gets 10 uA on its plate side at 225 ns, and the drop across
-* it is read at 224.5 and 240 ns, so a switch's resistance is the change of
-* its drop over the test current. The bootstraps have charged twice by then.
+* while CLK is high. Both inputs sit at VCM. From 225 ns, in the track phase
+* of cycle 2 after the bootstraps have charged twice, the plate side of every
+* switch takes a test current of +10 uA in a first run and -10 uA in a
+* second. A switch's resistance is the difference of its drops at 240 ns
+* between the two runs over 20 uA. Two signs cancel the square term of the
+* channel, which at ss_cold made the P and N quarters of SM read 3.61 and
+* 2.67 kohm with one sign, and the two runs cancel the drift of VCMI in
+* track, 30 mV in the 10 ns before 225 ns. The P side takes the current in
+* and the N side gives it out, because VCMI comes from the bias cell, which
+* sinks no net current: 140 uA of one sign lifted it by 0.36 V within 15 ns.
 
 * ------------------------------------------------------------------------------
 * Supply, bias current and clock
@@ -72,26 +78,26 @@ itbp1   0  bp1   pwl(0 0 225n 0 225.1n {itest})
 itbp2   0  bp2   pwl(0 0 225n 0 225.1n {itest})
 itbp3   0  bp3   pwl(0 0 225n 0 225.1n {itest})
 itbp4   0  bp4   pwl(0 0 225n 0 225.1n {itest})
-itbn1   0  bn1   pwl(0 0 225n 0 225.1n {itest})
-itbn2   0  bn2   pwl(0 0 225n 0 225.1n {itest})
-itbn3   0  bn3   pwl(0 0 225n 0 225.1n {itest})
-itbn4   0  bn4   pwl(0 0 225n 0 225.1n {itest})
+itbn1   bn1  0   pwl(0 0 225n 0 225.1n {itest})
+itbn2   bn2  0   pwl(0 0 225n 0 225.1n {itest})
+itbn3   bn3  0   pwl(0 0 225n 0 225.1n {itest})
+itbn4   bn4  0   pwl(0 0 225n 0 225.1n {itest})
 itfinp  0  finp  pwl(0 0 225n 0 225.1n {itest})
-itfinn  0  finn  pwl(0 0 225n 0 225.1n {itest})
+itfinn  finn  0  pwl(0 0 225n 0 225.1n {itest})
 ittmp   0  tmp   pwl(0 0 225n 0 225.1n {itest})
-ittmn   0  tmn   pwl(0 0 225n 0 225.1n {itest})
+ittmn   tmn  0   pwl(0 0 225n 0 225.1n {itest})
 ittp1   0  tp1   pwl(0 0 225n 0 225.1n {itest})
 ittp2   0  tp2   pwl(0 0 225n 0 225.1n {itest})
 ittp3   0  tp3   pwl(0 0 225n 0 225.1n {itest})
 ittp4   0  tp4   pwl(0 0 225n 0 225.1n {itest})
 ittp5   0  tp5   pwl(0 0 225n 0 225.1n {itest})
 ittp6   0  tp6   pwl(0 0 225n 0 225.1n {itest})
-ittn1   0  tn1   pwl(0 0 225n 0 225.1n {itest})
-ittn2   0  tn2   pwl(0 0 225n 0 225.1n {itest})
-ittn3   0  tn3   pwl(0 0 225n 0 225.1n {itest})
-ittn4   0  tn4   pwl(0 0 225n 0 225.1n {itest})
-ittn5   0  tn5   pwl(0 0 225n 0 225.1n {itest})
-ittn6   0  tn6   pwl(0 0 225n 0 225.1n {itest})
+ittn1   tn1  0   pwl(0 0 225n 0 225.1n {itest})
+ittn2   tn2  0   pwl(0 0 225n 0 225.1n {itest})
+ittn3   tn3  0   pwl(0 0 225n 0 225.1n {itest})
+ittn4   tn4  0   pwl(0 0 225n 0 225.1n {itest})
+ittn5   tn5  0   pwl(0 0 225n 0 225.1n {itest})
+ittn6   tn6  0   pwl(0 0 225n 0 225.1n {itest})
 
 * ------------------------------------------------------------------------------
 * Designed initial state, hold
@@ -132,25 +138,62 @@ ittn6   0  tn6   pwl(0 0 225n 0 225.1n {itest})
 * Run
 * ------------------------------------------------------------------------------
 .control
+* test current into the P side
 tran 0.05n 241n
 foreach node bp1 bp2 bp3 bp4 finp
-  meas tran before find v($node,inp) at=224.5n
-  meas tran after find v($node,inp) at=240n
-  let ohms = (after - before) / 10u
+  let drop = v($node) - v(inp)
+  meas tran held find drop at=240n
+  let base_$node = held
+end
+foreach node bn1 bn2 bn3 bn4 finn
+  let drop = v(inn) - v($node)
+  meas tran held find drop at=240n
+  let base_$node = held
+end
+foreach node tmp tp1 tp2 tp3 tp4 tp5 tp6
+  let drop = v($node) - v(vcmi)
+  meas tran held find drop at=240n
+  let base_$node = held
+end
+foreach node tmn tn1 tn2 tn3 tn4 tn5 tn6
+  let drop = v(vcmi) - v($node)
+  meas tran held find drop at=240n
+  let base_$node = held
+end
+meas tran held find v(vcmi) at=240n
+let base_vcmi = held
+
+* test current out of the P side
+alterparam itest = -10u
+reset
+tran 0.05n 241n
+foreach node bp1 bp2 bp3 bp4 finp
+  let drop = v($node) - v(inp)
+  meas tran loaded find drop at=240n
+  let ohms = (tran1.base_$node - loaded) / 20u
   echo "ron_$node = $&ohms"
 end
 foreach node bn1 bn2 bn3 bn4 finn
-  meas tran before find v($node,inn) at=224.5n
-  meas tran after find v($node,inn) at=240n
-  let ohms = (after - before) / 10u
+  let drop = v(inn) - v($node)
+  meas tran loaded find drop at=240n
+  let ohms = (tran1.base_$node - loaded) / 20u
   echo "ron_$node = $&ohms"
 end
-foreach node tmp tmn tp1 tp2 tp3 tp4 tp5 tp6 tn1 tn2 tn3 tn4 tn5 tn6
-  meas tran before find v($node,vcmi) at=224.5n
-  meas tran after find v($node,vcmi) at=240n
-  let ohms = (after - before) / 10u
+foreach node tmp tp1 tp2 tp3 tp4 tp5 tp6
+  let drop = v($node) - v(vcmi)
+  meas tran loaded find drop at=240n
+  let ohms = (tran1.base_$node - loaded) / 20u
   echo "ron_$node = $&ohms"
 end
+foreach node tmn tn1 tn2 tn3 tn4 tn5 tn6
+  let drop = v(vcmi) - v($node)
+  meas tran loaded find drop at=240n
+  let ohms = (tran1.base_$node - loaded) / 20u
+  echo "ron_$node = $&ohms"
+end
+meas tran loaded find v(vcmi) at=240n
+let move = (tran1.base_vcmi - loaded) * 1000
+echo "vcmi_move_mv = $&move"
 .endc
 
 .end

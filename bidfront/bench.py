@@ -175,7 +175,10 @@ def wiring(path, cell="sampler", nets=PLATES):
                 value = measure.spice_number(words[3])
             except ValueError as error:
                 raise BenchError(f"{path}: capacitor value not read: {raw.strip()}") from error
-            for net, other in ((words[1], words[2]), (words[2], words[1])):
+            # an RC extraction splits each net into pieces NET__*, which
+            # count as the net itself
+            a, b = (word.split("__")[0] for word in words[1:3])
+            for net, other in ((a, b), (b, a)):
                 if net in couplings:
                     couplings[net][other] = couplings[net].get(other, 0.0) + value
     if not found:

@@ -328,6 +328,13 @@ def test_plate_shares_known_wiring():
     assert shares["tn6"] == pytest.approx(1 + (12.5e-15 + bench.DEVICE_FLASH) / 40e-15)
 
 
+def test_plate_shares_count_the_pieces_of_an_rc_extraction():
+    shares = bench.plate_shares(CASES / "sampler_loads_rc.spice")
+    # the same 8 fF to VSS, 2 fF to TMN and 1 fF to INP, on pieces of TMP
+    assert shares["tmp"] == pytest.approx(1 + (bench.DEVICE_MDAC + 10e-15) / 601e-15)
+    assert shares["tmn"] == pytest.approx(1 + (bench.DEVICE_MDAC + 2e-15) / 600e-15)
+
+
 def test_plate_shares_missing_cell_and_garbled_value(tmp_path):
     with pytest.raises(bench.BenchError, match="no subcircuit sampler"):
         bench.wiring(CASES / "overstress_cell.spice")

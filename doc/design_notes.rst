@@ -1637,6 +1637,360 @@ Both together leave a run near 50 s alone, which in a loaded check reaches
 about the 64 s of today, so the row stays on the pending list with these
 records. The check's whole cost stays inside its 300 CPU-minutes.
 
+1.10 Gate-net skew and matched time constants
+---------------------------------------------
+
+The joined extraction that every bench simulates holds capacitance only, so
+the wire resistance of the top-plate gate nets gate_tp and gate_tn, which open
+the top plates of both networks at the PHI1E fall, is in no bench. Three
+records made outside the check stand in for it. The first is the resistor
+tree of each gate net from the drawn lines, the second one sine run at tt on
+Magic's RC extraction of the same drawing, and the third the on-resistance of
+the sampling and top-plate switches in track, with the time constants of the
+MDAC and flash paths that follow from it.
+
+The resistor tree is built by layout/trunks.py, which draws the sampler
+through layout/sampler.py and reads the Metal3 and Metal4 lines of each gate
+net and the Via2 and Via3 cuts of its top cell. Each line becomes a chain of
+resistors of its length over its width times the sheet resistance of its
+metal, and each Via3 between a Metal3 and a Metal4 line of the net becomes
+one cut. Each switch gate hangs from its Metal3 track through its Via2, its
+Metal2 drop, its Via1 and its single poly contact, and is named by the plate
+net of its channel drops, so that gate_tp reaches xtmp and xtp1 to xtp6, and
+gate_tn reaches xtmn and xtn1 to xtn6. The tree starts where the net's Metal3
+line enters its top-plate bootstrap. The sheet and cut values are read from
+the kit's Magic extraction file, 88 mOhm/sq on Metal2 to Metal4 at its
+typical corner and 103 mOhm/sq at its high corner, which are the two ends of
+the 88 to 103 mOhm/sq that the SG13G2 Process Specification, Section 2.13,
+gives for the thin metals, with 9 and 20 ohm a Via1 to Via3 cut and 15 and
+20 ohm a poly contact. The net's wiring capacitance from the joined
+extraction is spread over its lines by metal area, and the delay at each
+gate is the Elmore delay of the whole network with the bootstrap output held,
+taken from the transfer resistances of its conductance matrix. The tool runs
+unchanged on a redrawn sampler, as long as the gate nets keep their names
+and their switches keep their plate nets.
+
+The resistance and delay from the bootstrap output to each gate, printed by
+`python3 layout/trunks.py --rc build/extracted/rc/sampler.spice` at commit
+8445214 (drawing of b8b61f7, wiring capacitance from the joined extraction),
+are given in the following table. Its last column is the resistance of
+Magic's RC extraction of the same drawing from the drain of the bootstrap's
+gate driver to the same gate, at Magic's typical values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 15 15 15 15 16
+
+   * - Net
+     - Switch
+     - Typical (ohm)
+     - High (ohm)
+     - Elmore, typical (ps)
+     - Elmore, high (ps)
+     - RC extraction (ohm)
+   * - gate_tp
+     - xtmp
+     - 131.4
+     - 213.0
+     - 6.16
+     - 9.60
+     - 157.4
+   * - gate_tp
+     - xtp1
+     - 148.6
+     - 233.1
+     - 8.33
+     - 12.61
+     - 174.6
+   * - gate_tp
+     - xtp2
+     - 167.0
+     - 254.7
+     - 8.79
+     - 13.15
+     - 193.0
+   * - gate_tp
+     - xtp3
+     - 184.1
+     - 274.7
+     - 8.94
+     - 13.33
+     - 210.1
+   * - gate_tp
+     - xtp4
+     - 146.9
+     - 231.1
+     - 8.27
+     - 12.54
+     - 172.9
+   * - gate_tp
+     - xtp5
+     - 163.9
+     - 251.1
+     - 8.74
+     - 13.09
+     - 190.0
+   * - gate_tp
+     - xtp6
+     - 182.4
+     - 272.7
+     - 8.94
+     - 13.32
+     - 208.4
+   * - gate_tn
+     - xtmn
+     - 130.4
+     - 211.8
+     - 6.00
+     - 9.62
+     - 156.4
+   * - gate_tn
+     - xtn1
+     - 143.1
+     - 226.8
+     - 8.43
+     - 12.99
+     - 169.2
+   * - gate_tn
+     - xtn2
+     - 161.6
+     - 248.3
+     - 8.93
+     - 13.58
+     - 187.6
+   * - gate_tn
+     - xtn3
+     - 178.6
+     - 268.3
+     - 9.09
+     - 13.77
+     - 204.7
+   * - gate_tn
+     - xtn4
+     - 141.4
+     - 224.8
+     - 8.36
+     - 12.91
+     - 167.5
+   * - gate_tn
+     - xtn5
+     - 158.5
+     - 244.8
+     - 8.88
+     - 13.51
+     - 184.6
+   * - gate_tn
+     - xtn6
+     - 176.9
+     - 266.3
+     - 9.09
+     - 13.77
+     - 203.0
+
+The MDAC switch is the nearest gate of each net, and the flash switches at
+the far end of each tier (xtp3 and xtp6, xtn3 and xtn6) are the farthest.
+The latest flash switch lags the MDAC switch by 2.78 ps on gate_tp and by
+3.10 ps on gate_tn at the typical values, and by 3.73 and 4.15 ps at the high
+values, with 96.7 and 101.0 fF of wiring on the two nets, against the plan's
+skew budget of 50 ps. At the tone's 13.7 mV/ns, 4.15 ps is 0.057 mV of
+aperture. The resistances lie above the 90 to 125 ohm of the earlier
+estimate, which counted the metal squares of the trunk alone, because every
+path also holds four Via3 cuts and the gate's contact stack, about 69 ohm at the
+typical values and 140 ohm at the high ones. Those cuts are common to every
+branch, so the skew stays under a tenth of its budget. The RC extraction reads
+26.0 to 26.1 ohm more than the tree on every branch, so the differences
+between branches agree within 0.1 ohm. The 26 ohm is the bootstrap's own
+wiring from its driver to the port line, which delays every switch alike, by
+about 2.5 ps with 97 fF, and adds no skew. The wiring capacitance holds no
+gate capacitance of the switches themselves. The MDAC switch carries 15
+fingers behind its own contact stack and each flash switch one, so the gate
+loads delay the MDAC branch more than the flash branches, which shortens the
+skew, and the figures above err high.
+
+The RC extraction was made with the cell key parasitics = "rc" in
+crossings/rc.toml (`signoff extract -D netlist= --to build/extracted/rc
+crossings/rc.toml sampler`). It holds 2,756 resistors and leaves every finger
+of a switch on wiring nodes of its own, so layout/merge.py, which joins the
+fingers that share all their nets, joins none of the 178 fingers and keeps
+the 298 dummy plates, whose two terminals now lie on different pieces of
+VSS. The sine run therefore simulates the RC extraction as Magic writes it.
+With uic, the initial state reaches only the first piece of each net, so
+the other pieces start at 0 V and join it within the first nanoseconds,
+long before the warm-up cycles end. The figures of the sine bench at tt on
+both extractions are given in the following table. The capacitance-only run
+is `signoff sim signoff/bidfront.toml sine --corner tt` at commit b8b61f7, and
+the RC run is `signoff sim crossings/rc.toml sine --corner tt` at commit
+943e3d4, whose stage and drawing are those of b8b61f7. Both ran at the same
+time, one core each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Capacitance only
+     - RC extraction
+     - Difference
+   * - aperture_mv (aperture_mismatch)
+     - 1.808 mV
+     - 1.863 mV
+     - +0.055 mV
+   * - aperture1_mv to aperture6_mv
+     - -1.405 to -1.808 mV
+     - -1.415 to -1.863 mV
+     - -0.010 to -0.055 mV
+   * - sndr_db (conversion_typical)
+     - 62.16 dB
+     - 61.28 dB
+     - -0.88 dB
+   * - settle_mv, forced-code repeat
+     - 0.059 mV
+     - 0.098 mV
+     - +0.039 mV
+   * - power_mw
+     - 1.176 mW
+     - 1.173 mW
+     - -0.003 mW
+   * - run time, one core
+     - 17 minutes
+     - 48 minutes
+     - 2.8 times
+
+The RC figures of aperture come from the sine post of commit baf5b0e rerun
+by hand on the RC run's own record (`SIGNOFF_DIR=build/signoff/rc.sim.sine/spec/sine/tt
+python3 -m bidfront.bench sine`). The post of that run had rebuilt both
+samples with top-plate charge shares read from the plates' first pieces
+alone, 1.083 on TMP and 1.39 to 1.64 on the flash plates against 1.151 and
+1.78 to 2.16, and printed 1.128 mV. The post now counts every piece NET__* as
+the net, which leaves the capacitance-only figures unchanged, and reads the
+same shares on both extractions to five digits. With the wire resistance in,
+the aperture grows by 0.055 mV, which is the skew of the gate nets above
+(3 to 4 ps at 13.7 mV/ns), and every row stays met. SNDR falls by 0.88 dB
+to 61.28 dB, above the 57 dB row, and the forced-code repeat grows from
+0.059 to 0.098 mV, inside the bench's 0.1 mV. The RC extraction puts wire
+resistance on every net of the sampler, the input trunks, bottom plates,
+flash buses and drive plates as well as the gate nets, and this single run
+does not separate which of them costs the SNDR. The 0.098 mV repeat leaves
+the forced-code check 2.4 uV of margin on the RC extraction at tt.
+
+The on-resistance of the switches in track comes from the track deck
+(crossings/track.sp), which drives the joined extraction with the clock
+generator and bias from their schematics, as the overstress bench does, and
+holds both inputs at VCM through the 200 ohm driver. In the track phase of
+its third cycle every switch takes 10 uA on its plate side, into the P side
+and out of the N side, in a first run and the opposite current in a second,
+and a switch's resistance is the difference of its drops over 20 uA, so the
+square term of the channel and the drift of VCMI in track cancel. Its post,
+bidfront/track.py, combines the resistances with the capacitances of the
+same netlist. The MIMs are taken at the area capacitance of the run's
+passive corner from the kit's corner file, which makes CSM 600.4 fF and CSF
+240.5 fF a side at tt and 659.8 and 262.6 fF at ss_cold with the wcs
+passives. The design form of each time constant keeps the MIMs alone,
+RS CS + Rtop Cbranch, which is (RS + Rtop) CSM for the MDAC and
+(RS + Rtop / 6) CSF for the flash, since each flash top-plate switch carries
+one group's Cin. The loaded form is the lag of the sampled charge behind a
+ramp, RS (CS + Cbottom) + Rtop (Cbranch + Ctop), where Cbottom is the
+extracted wiring of the bottom plates or the flash bus and Ctop the whole
+capacitance on the top plate, Cth and its wiring included. The comparator
+and OTA inputs, which sit on the top plates outside the sampler, and the
+junctions of the switches are in neither form, and coupled nets count as
+ground.
+
+The resistances of `signoff sim crossings/sampler.toml track --corner tt`
+and `--corner ss_cold` at commit fd35357, on the joined extraction, are given
+in the following table. RS of the MDAC is the four SM quarters in parallel,
+and the flash top-plate figure is the mean of the six switches, which lie
+within 0.03% of each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner, side
+     - SM quarter (ohm)
+     - SM, RS (ohm)
+     - SF, RS (ohm)
+     - xtmp, xtmn (ohm)
+     - flash top (ohm)
+     - RSF / RSM
+   * - tt, P
+     - 1350.8
+     - 337.7
+     - 575.2
+     - 79.2
+     - 1190.4
+     - 1.703
+   * - tt, N
+     - 1353.7
+     - 338.4
+     - 596.8
+     - 81.1
+     - 1218.5
+     - 1.763
+   * - ss_cold, P
+     - 3134.6
+     - 783.6
+     - 1026.7
+     - 146.2
+     - 2221.7
+     - 1.310
+   * - ss_cold, N
+     - 3140.7
+     - 785.2
+     - 1083.5
+     - 151.8
+     - 2311.3
+     - 1.380
+
+The time constants of both paths from the same runs are given in the
+following table, with the worst of the six flash branches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner, side
+     - MDAC, design (ps)
+     - Flash, design (ps)
+     - MDAC, loaded (ps)
+     - Flash, loaded (ps)
+   * - tt, P
+     - 250.3
+     - 186.0
+     - 300.7
+     - 343.2
+   * - tt, N
+     - 251.9
+     - 192.3
+     - 298.8
+     - 346.0
+   * - ss_cold, P
+     - 613.5
+     - 366.9
+     - 728.6
+     - 654.3
+   * - ss_cold, N
+     - 618.2
+     - 385.7
+     - 725.3
+     - 671.8
+
+The drawn MIMs keep the design's ratio, CSM / CSF = 2.497 at tt and 2.512
+at ss_cold, and the top-plate switches keep theirs, 15.0 at tt and 15.2 at
+ss_cold. The sampling switches do not keep (W/L)SM / (W/L)SF = 2.5 in
+resistance, because the SF boost capacitor went from 9.95 to 16 um to carry
+the flash bus wiring (Section 1), which lifts the SF gate in track, so that
+RSF / RSM reads 1.70 to 1.76 at tt and 1.31 to 1.38 at ss_cold. In the
+design form the flash path is therefore 60 to 64 ps ahead of the MDAC path
+at tt and 233 to 247 ps ahead at ss_cold. With the extracted loads the
+flash bus wiring (180 fF on FINP) and the top-plate wiring take most of that
+lead back, and the flash path lags by 42.5 to 47.2 ps at tt and leads by 53.5
+to 74.3 ps at ss_cold. At 13.7 mV/ns these are 0.65 and 1.02 mV of aperture.
+The extracted aperture (aperture_mismatch, 1.41 to 2.43 mV at the four
+corners in the check named in the README, and 1.863 mV at tt on the RC
+extraction) stays well inside the plan's 6 mV budget, so SF is not re-ratioed and
+the sampler is unchanged.
+
 2. Open failures
 ================
 

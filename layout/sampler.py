@@ -40,6 +40,30 @@ LINE_SPACE  = 0.25                                  # checked between any two li
 ROW_GAP     = 2.00                                  # between flash switch rows
 TP_GUARD    = 0.45                                  # VSS lines to a TP tap, centre to centre
 TN_GUARD    = 0.54                                  # VSS lines to a TN tap, 0.21 um from the drops
+BOOST_GAP   = 3.00                                  # between bootstraps of the column
+AXIS_Y      = 40.0                                  # mirror axis of the column, clear of every row line
+AXIS_GAP    = 15.0                                  # between the top-plate bootstraps, holds the ties
+
+# P bus nets and their N twins
+TWIN_BUSES = [("INP", "INN"), ("gate_smp", "gate_smn"), ("gate_sfp", "gate_sfn"),
+              ("gate_tp", "gate_tn")]
+
+# Bus ties in track pitches from the axis, each P net as far above it as its
+# N twin is below. phi1e_n ties on the axis itself, halfway between the clock
+# taps of the two top-plate bootstraps, so both branches are equally long.
+TIE_SLOTS = [(0, "phi1e_n"),
+             (1, "VSS"),      (-1, "VSS"),
+             (2, "gate_smp"), (-2, "gate_smn"),
+             (3, "VSS"),      (-3, "VSS"),
+             (4, "gate_sfp"), (-4, "gate_sfn"),
+             (5, "VSS"),      (-5, "VSS"),
+             (6, "gate_tp"),  (-6, "gate_tn"),
+             (7, "VSS"),      (-7, "VSS"),
+             (8, "INP"),      (-8, "INN"),
+             (9, "VSS"),      (-9, "VSS"),
+             (10, "VCMI"),    (-10, "PHI1E"),
+             (11, "VSS"),     (-11, "VSS"),
+             (12, "VDD"),     (-12, "VSS")]
 
 
 # ==============================================================================
@@ -176,15 +200,15 @@ def pairs(a, b, fingers):
 class Bootstrap:
     """A placed sampler_boost variant with its port tracks in the top cell."""
 
-    def __init__(self, top, cell, x, y, nets):
-        top.add(gdstk.Reference(cell, (x, y)))
+    def __init__(self, top, cell, x, y, nets, mirrored=False):
+        top.add(gdstk.Reference(cell, (x, y), x_reflection=mirrored))
         strips = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL3]
         self.ports = {}
         for label in cell.labels:
             lx, ly = label.origin
             for (bx0, by0), (bx1, by1) in strips:
                 if bx0 <= lx <= bx1 and by0 <= ly <= by1:
-                    self.ports[label.text] = (nets[label.text], bx1 + x, ly + y)
+                    self.ports[label.text] = (nets[label.text], bx1 + x, y - ly if mirrored else y + ly)
 
 
 # ==============================================================================
@@ -269,10 +293,17 @@ def build(gds):
     # drops, TMP coupled 12.7 fF to VCMI against 5.4 fF from TMN, and VCMI's
     # motion in amplify left 3e-4 of each residue step in the next cycle at
     # ss_cold.
-    mdac_lower = ["INP", "BP1", "BP2", "BP3", "BP4", "INN", "BN1", "BN2", "BN3", "BN4",
-                  "shield_low", "TMP", "VSS", "TMN", "shield_high", "VCMI"]
+    # The input tracks lie next to VCMI, between VSS lines, and the bottom-plate
+    # tracks farthest from the devices, so no input drop crosses a plate track
+    # and every plate drop crosses both input tracks alike. With INP below the
+    # plate tracks and INN among them, the inputs coupled 33.7 and 22.3 fF to
+    # their plates and a slewing input moved the residue by 0.19 mV.
+    mdac_lower = ["shield_0", "BP1", "BP2", "BP3", "BP4", "shield_1",
+                  "BN1", "BN2", "BN3", "BN4", "shield_2",
+                  "TMP", "shield_3", "TMN", "shield_4",
+                  "INP", "shield_5", "INN", "VSS", "VCMI"]
     lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, MDAC_PITCH)
-    shields = [lower.pop("shield_low"), lower.pop("shield_high")]
+    shields = [lower.pop(f"shield_{i}") for i in range(6)]
     device_y = max(lower.values()) + boost.CHANNEL_GAP
     specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
     specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
@@ -292,38 +323,61 @@ def build(gds):
     x0, x1 = draw_row(probe, feed_specs, nets, nets, 0.0, 0.0)
     feed_width = x1 - x0
 
-    # Supplies, clocks and VCMI part the P and N members of each pair
-    bus_nets = ["gate_tp", "VSS", "gate_tn", "VDD", "gate_smp", "gate_sfp",
-                "PHI1", "PHI1B", "PHI1E", "phi1e_n", "INP", "VCMI", "INN", "gate_smn", "gate_sfn"]
+    # Both bus groups hold the same order, the shared nets first and then each
+    # P net beside its N twin, every one of them between VSS lines, so no
+    # bootstrapped gate runs beside VDD, a clock or an input. The bootstraps
+    # reach the left group and the switch rows the right one. Beside VDD the
+    # SM gates picked up 16.4 against 6.2 fF, and the supply ripple reached the
+    # two halves differently.
+    bus_nets = ["VDD", "PHI1", "PHI1B", "PHI1E", "phi1e_n", "VSS", "VCMI", "VSS",
+                "INP", "VSS", "INN", "VSS", "gate_sfp", "VSS", "gate_sfn", "VSS",
+                "gate_smp", "VSS", "gate_smn", "VSS", "gate_tp", "VSS", "gate_tn", "VSS"]
     # buses as close to the field as the MDAC and feed rows allow
     bus_right = min(mdac_left, mdac.left - 8.0 - feed_width) - 3.0
-    bus_x = {net: bus_right - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
-    boost_x = {net: min(bus_x.values()) - 2.0 - TRUNK_PITCH * i for i, net in enumerate(bus_nets)}
-    boost_right = min(boost_x.values()) - 3.0
+    span = TRUNK_PITCH * (len(bus_nets) - 1)
+    bus_columns = [bus_right - span + TRUNK_PITCH * i for i in range(len(bus_nets))]
+    boost_columns = [x - span - 2.0 - TRUNK_PITCH for x in bus_columns]
+    named = {net: i for i, net in enumerate(bus_nets) if net != "VSS"}
+    guards = [i for i, net in enumerate(bus_nets) if net == "VSS"]
+    bus_x = {net: bus_columns[i] for net, i in named.items()}
+    boost_x = {net: boost_columns[i] for net, i in named.items()}
+    # VSS lines reach the guard nearest their end
+    bus_x["VSS"], boost_x["VSS"] = bus_columns[guards[-1]], boost_columns[guards[0]]
+    boost_right = min(boost_columns) - 3.0
     taps = {net: [] for net in bus_nets}
     boost_taps = {net: [] for net in bus_nets}
 
     # bootstrap column
+    # The N bootstraps are the P ones reflected about the axis between the two
+    # top-plate bootstraps, so each port line of an N bootstrap runs where its
+    # P twin's runs, mirrored.
     column = [
-        ("tp", {"IN": "VCMI", "GATE": "gate_tn", "CLK": "PHI1E", "CLKB": "phi1e_n"}),
-        ("tp", {"IN": "VCMI", "GATE": "gate_tp", "CLK": "PHI1E", "CLKB": "phi1e_n"}),
-        ("sm", {"IN": "INN",  "GATE": "gate_smn", "CLK": "PHI1", "CLKB": "PHI1B"}),
-        ("sm", {"IN": "INP",  "GATE": "gate_smp", "CLK": "PHI1", "CLKB": "PHI1B"}),
-        ("sf", {"IN": "INP",  "GATE": "gate_sfp", "CLK": "PHI1", "CLKB": "PHI1B"}),
-        ("sf", {"IN": "INN",  "GATE": "gate_sfn", "CLK": "PHI1", "CLKB": "PHI1B"}),
+        ("tp", {"IN": "VCMI", "GATE": "gate_tp",  "CLK": "PHI1E", "CLKB": "phi1e_n"}),
+        ("sm", {"IN": "INP",  "GATE": "gate_smp", "CLK": "PHI1",  "CLKB": "PHI1B"}),
+        ("sf", {"IN": "INP",  "GATE": "gate_sfp", "CLK": "PHI1",  "CLKB": "PHI1B"}),
     ]
-    y = 78.0
-    for variant, nets in column:
-        cell = variants[variant]
-        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
-        y -= cy1
-        nets = dict(nets, VDD="VDD", VSS="VSS")
-        placed = Bootstrap(top, cell, boost_right - cx1 - 8.0, y, nets)
-        for port, (net, x_end, y_port) in placed.ports.items():
-            wiring.hline(net, y_port, x_end - WIRE, boost_x[net])
-            wiring.via3(boost_x[net], y_port)
-            boost_taps[net].append(y_port)
-        y += cy0 - 3.0
+    twin = {"VCMI": "VCMI", "PHI1E": "PHI1E", "phi1e_n": "phi1e_n", "PHI1": "PHI1",
+            "PHI1B": "PHI1B", "INP": "INN", "gate_tp": "gate_tn", "gate_smp": "gate_smn",
+            "gate_sfp": "gate_sfn"}
+    axis = AXIS_Y
+    for mirrored in (False, True):
+        y = axis + (-AXIS_GAP / 2 if mirrored else AXIS_GAP / 2)
+        for variant, nets in column:
+            cell = variants[variant]
+            (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+            if mirrored:
+                nets = {port: twin[net] for port, net in nets.items()}
+                origin = y + cy0
+                y = origin - cy1 - BOOST_GAP
+            else:
+                origin = y - cy0
+                y = origin + cy1 + BOOST_GAP
+            nets = dict(nets, VDD="VDD", VSS="VSS")
+            placed = Bootstrap(top, cell, boost_right - cx1 - 8.0, origin, nets, mirrored)
+            for port, (net, x_end, y_port) in placed.ports.items():
+                wiring.hline(net, y_port, x_end - WIRE, boost_x[net])
+                wiring.via3(boost_x[net], y_port)
+                boost_taps[net].append(y_port)
 
     # MDAC switch row under the MDAC dummy row
     row_left = bus_right + 3.0
@@ -458,7 +512,12 @@ def build(gds):
                 for side in (-1, 1):
                     wiring.vline("VSS", x + side * guard, y_start, tie)
                     wiring.via3(x + side * guard, tie)
-    for net, y in list(long_lower.items()) + list(long_upper.items()):
+    # A VSS line over gate_tn keeps it from the upper tier's FINP and HP
+    # tracks, and its mirror under gate_tp gives both gate nets the same load.
+    band_lines = list(long_lower.items()) + list(long_upper.items())
+    band_lines += [("VSS", long_upper["gate_tn"] + TRUNK_PITCH),
+                   ("VSS", long_upper["gate_tp"] - TRUNK_PITCH)]
+    for net, y in band_lines:
         wiring.hline(net, y, bus_x[net], right_end, width=TRUNK)
         wiring.via3(bus_x[net], y)
         taps[net].append(y)
@@ -489,27 +548,57 @@ def build(gds):
 
     # vertical buses
     # The bootstraps reach one column and the switch rows a second, so their
-    # Metal3 lines never meet. Ties above the cell join the two columns.
-    tie_y = max(max(ys) for ys in list(taps.values()) + list(boost_taps.values()) if ys) + 2.0
-    for i, net in enumerate(bus_nets):
-        y_tie = tie_y + TRACK_PITCH * i
-        # phi1e_n joins its bootstrap column halfway between the two clock
-        # taps, so the branches to both top-plate bootstraps are equal
-        if net == "phi1e_n":
-            y_tie = snap(sum(boost_taps[net]) / len(boost_taps[net]))
+    # Metal3 lines never meet. Ties between the two top-plate bootstraps join
+    # the two columns, each P net the same distance above the axis as its N
+    # twin below it, so the P and N columns run the same length to their
+    # bootstraps. VSS lines part the ties, and straps below and above both
+    # groups join every VSS guard.
+    tie_y = {net: snap(axis + TRACK_PITCH * k) for k, net in TIE_SLOTS}
+    used = [ys for ys in list(taps.values()) + list(boost_taps.values()) if ys]
+    floor_y = min(min(ys) for ys in used) - 2.0
+    roof_y = max(max(ys) for ys in used) + 2.0
+    left, right = boost_columns[guards[0]], bus_columns[guards[-1]]
+    guard_x = [x for i in guards for x in (boost_columns[i], bus_columns[i])]
+    for x in guard_x:
+        wiring.vline("VSS", x, floor_y, roof_y)
+    straps = [floor_y, roof_y] + [snap(axis + TRACK_PITCH * k) for k, net in TIE_SLOTS if net == "VSS"]
+    for y in straps:
+        wiring.hline("VSS", y, left, right)
+        for x in guard_x:
+            wiring.via3(x, y)
+    spans = {net: (min(taps[net] + [tie_y[net]]), max(taps[net] + [tie_y[net]]))
+             for net in named if taps[net]}
+
+    # A pair's row taps need not lie level with the axis, so the shorter bus
+    # column of a pair runs on past its tie until both are equally long.
+    for p_net, n_net in TWIN_BUSES:
+        (p_low, p_high), (n_low, n_high) = spans[p_net], spans[n_net]
+        extra = (n_high - n_low) - (p_high - p_low)
+        net, extra = (p_net, extra) if extra > 0 else (n_net, -extra)
+        low, high = spans[net]
+        if abs(low - axis) < abs(high - axis):
+            spans[net] = (low - extra, high)
+        else:
+            spans[net] = (low, high + extra)
+
+    for net in named:
         width = TRUNK if net.startswith("gate_t") else WIRE
         if not taps[net]:
             wiring.vline(net, boost_x[net], min(boost_taps[net]), max(boost_taps[net]))
             bus_x[net] = boost_x[net]
             continue
-        for x, ys in ((bus_x[net], taps[net]), (boost_x[net], boost_taps[net])):
-            wiring.vline(net, x, min(ys + [y_tie]), max(ys + [y_tie]), width=width)
-            wiring.via3(x, y_tie)
-        wiring.hline(net, y_tie, boost_x[net], bus_x[net])
+        y = tie_y[net]
+        wiring.vline(net, bus_x[net], *spans[net], width=width)
+        wiring.vline(net, boost_x[net], min(boost_taps[net] + [y]), max(boost_taps[net] + [y]),
+                     width=width)
+        for x in (bus_x[net], boost_x[net]):
+            wiring.via3(x, y)
+        wiring.hline(net, y, boost_x[net], bus_x[net])
 
     # port labels
+    tie_y["VSS"] = roof_y
     for net in ["VSS", "VDD", "PHI1", "PHI1B", "PHI1E", "INP", "INN", "VCMI"]:
-        y_label = tie_y if taps[net] else max(boost_taps[net])
+        y_label = tie_y[net] if taps[net] else max(boost_taps[net])
         top.add(gdstk.Label(net, (bus_x[net], y_label), layer=METAL4[0], texttype=TEXT))
 
     wiring.check()

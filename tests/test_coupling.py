@@ -10,6 +10,7 @@ from bidfront import coupling
 from bidfront.coupling import CouplingError
 
 FIELD = Path(__file__).parent / "cases" / "coupling_field.spice"
+PAIRS = Path(__file__).parent / "cases" / "coupling_pairs.spice"
 
 
 def figure(out, name):
@@ -84,3 +85,57 @@ def test_unloaded_plate_and_missing_file_fail(tmp_path, capsys):
     assert coupling.main([str(netlist)]) == 1
     assert coupling.main([str(tmp_path / "absent.spice")]) == 1
     assert "no capacitance on TN6" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# P and N halves
+# ------------------------------------------------------------------------------
+
+def row(rows, p_net, neighbour):
+    return [r for r in rows if r[0] == p_net and r[2] == neighbour][0]
+
+
+def test_mirror_names():
+    assert coupling.mirror("BN3") == "BP3"
+    assert coupling.mirror("gate_tp") == "gate_tn"
+    assert coupling.mirror("xboost_smp_boost") == "xboost_smn_boost"
+    assert coupling.mirror("xboost_tn_control") == "xboost_tp_control"
+    assert coupling.mirror("VDD") == "VDD"
+
+
+def test_pair_rows_hold_known_couplings():
+    rows = coupling.pair_table(coupling.capacitors(PAIRS.read_text()))
+    assert row(rows, "INP", "BP1")[3:] == ("BN1", pytest.approx(3.0), pytest.approx(1.0),
+                                           pytest.approx(-2.0))
+    assert row(rows, "INP", "BN2")[4:] == (pytest.approx(0.4), 0.0, pytest.approx(-0.4))
+    assert row(rows, "BP2", "INN")[4:] == (0.0, pytest.approx(0.4), pytest.approx(0.4))
+    assert row(rows, "gate_smp", "VDD")[4:] == pytest.approx((5.0, 5.0, 0.0), abs=1e-9)
+    assert row(rows, "gate_smp", "xboost_smp_boost")[3:] == (
+        "xboost_smn_boost", pytest.approx(2.0), pytest.approx(2.5), pytest.approx(0.5))
+    assert row(rows, "gate_tp", "VDD")[4:] == (0.0, pytest.approx(1.5), pytest.approx(1.5))
+
+
+def test_swapped_pair_flips_the_difference():
+    text = PAIRS.read_text().replace("INP BP1 3e-15", "INP BP1 1e-15").replace(
+        "INN BN1 1e-15", "INN BN1 3e-15")
+    rows = coupling.pair_table(coupling.capacitors(text))
+    assert row(rows, "INP", "BP1")[4:] == (pytest.approx(1.0), pytest.approx(3.0),
+                                           pytest.approx(2.0))
+
+
+def test_pair_table_figures(capsys):
+    assert coupling.main(["--pairs", str(PAIRS)]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "worst_pair_difference_ff") == pytest.approx(2.0)
+    assert re.search(r"^pair INP/INN: total 23\.90 / 21\.50 fF", out, re.M)
+
+
+def test_missing_and_garbled_pair_nets_fail(capsys, tmp_path):
+    lines = PAIRS.read_text().splitlines()
+    with pytest.raises(CouplingError, match="HN6"):
+        coupling.pair_table(coupling.capacitors(
+            "\n".join(line for line in lines if "HN6" not in line)))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("\n".join(lines).replace("INP BP1 3e-15", "INP BP1 3ef-"))
+    assert coupling.main(["--pairs", str(garbled)]) == 1
+    assert "unreadable capacitance" in capsys.readouterr().err

@@ -117,7 +117,7 @@ class Wiring:
 # drop on Metal2 to Metal3 tracks below, gates rise to tracks above, as in
 # the bootstrap drawing.
 
-def draw_row(canvas, specs, lower, upper, x0, y0):
+def draw_row(canvas, specs, lower, upper, x0, y0, reach=None):
     top, wiring = canvas.top, canvas.wiring
     devices = []
     taps = [x0]
@@ -143,7 +143,7 @@ def draw_row(canvas, specs, lower, upper, x0, y0):
             rect(top, METAL1, xs - boost.M1_STRAP / 2, yv - VIA / 2 - boost.VIA_END,
                  xs + boost.M1_STRAP / 2, yv + VIA / 2 + boost.VIA_END)
             square(top, VIA1, xs, yv, VIA)
-            drop(top, xs, yv, lower[net])
+            drop(top, xs, yv, lower[net], (reach or {}).get(net))
 
     # gate contacts
     for device in devices:
@@ -179,9 +179,10 @@ def draw_row(canvas, specs, lower, upper, x0, y0):
     return x0, right
 
 
-def drop(top, x, y_from, y_to):
-    rect(top, METAL2, x - WIRE / 2, min(y_from, y_to) - VIA / 2 - boost.VIA_END,
-         x + WIRE / 2, max(y_from, y_to) + VIA / 2 + boost.VIA_END)
+def drop(top, x, y_from, y_to, y_end=None):
+    ends = (y_from, y_to) if y_end is None else (y_from, y_to, y_end)
+    rect(top, METAL2, x - WIRE / 2, min(ends) - VIA / 2 - boost.VIA_END,
+         x + WIRE / 2, max(ends) + VIA / 2 + boost.VIA_END)
     square(top, VIA2, x, y_to, VIA)
 
 
@@ -293,17 +294,23 @@ def build(gds):
     # drops, TMP coupled 12.7 fF to VCMI against 5.4 fF from TMN, and VCMI's
     # motion in amplify left 3e-4 of each residue step in the next cycle at
     # ss_cold.
-    # The input tracks lie next to VCMI, between VSS lines, and the bottom-plate
-    # tracks farthest from the devices, so no input drop crosses a plate track
-    # and every plate drop crosses both input tracks alike. With INP below the
-    # plate tracks and INN among them, the inputs coupled 33.7 and 22.3 fF to
-    # their plates and a slewing input moved the residue by 0.19 mV.
+    # The input tracks lie next to VCMI and the bottom-plate tracks farthest
+    # from the devices, with VSS lines between the groups, so no input drop
+    # crosses a plate track and every plate drop crosses both input tracks
+    # alike. With INP below the plate tracks and INN among them, the inputs
+    # coupled 38.2 and 26.9 fF to their plates and a slewing input moved the
+    # residue by 0.19 mV.
     mdac_lower = ["shield_0", "BP1", "BP2", "BP3", "BP4", "shield_1",
                   "BN1", "BN2", "BN3", "BN4", "shield_2",
                   "TMP", "shield_3", "TMN", "shield_4",
-                  "INP", "shield_5", "INN", "VSS", "VCMI"]
+                  "INP", "INN", "VSS", "VCMI"]
     lower = tracks(mdac_lower, mdac.bottom - m5 + 0.8, MDAC_PITCH)
-    shields = [lower.pop(f"shield_{i}") for i in range(6)]
+    shields = [lower.pop(f"shield_{i}") for i in range(5)]
+    # Each input drop runs beside the plate drops of its switch, so the INN
+    # drops reach on to the INP track, unconnected, to run as far as the INP
+    # drops. Ending on their own track, they left INN 9.8 against 14.3 fF
+    # from INP to its plates.
+    mdac_reach = {"INN": lower["INP"]}
     device_y = max(lower.values()) + boost.CHANNEL_GAP
     specs = [(f"xsmp{i}", 1.5, 5, pairs(f"BP{i}", "INP", 5), "gate_smp") for i in range(1, 5)]
     specs += [(f"xsmn{i}", 1.5, 5, pairs(f"BN{i}", "INN", 5), "gate_smn") for i in range(1, 5)]
@@ -381,7 +388,7 @@ def build(gds):
 
     # MDAC switch row under the MDAC dummy row
     row_left = bus_right + 3.0
-    x0, x1 = draw_row(canvas, specs, lower, upper, mdac_left, device_y)
+    x0, x1 = draw_row(canvas, specs, lower, upper, mdac_left, device_y, mdac_reach)
     mdac_top = max(upper.values())
     if x1 > mdac.left - m5 - 2.0:
         raise ValueError("MDAC switch row runs into the field")

@@ -1637,6 +1637,304 @@ Both together leave a run near 50 s alone, which in a loaded check reaches
 about the 64 s of today, so the row stays on the pending list with these
 records. The check's whole cost stays inside its 300 CPU-minutes.
 
+1.9 Redrawn sampler
+-------------------
+
+The periphery of the sampler was redrawn so that the N half is the mirror of
+the P half, and the capacitor field with its common-centroid groups and its
+tier shields was kept as it was. The bootstrap column holds the P bootstraps
+above a horizontal axis, the top-plate bootstrap nearest to it and the SM and
+SF bootstraps outward, and the N bootstraps are the same cells reflected
+about that axis, so every port line of an N bootstrap runs where its P twin's
+runs. Both bus groups hold the same order at a 0.8 um pitch. VDD and the
+clocks lie nearest the bootstraps, and VCMI, INP, INN, gate_sfp, gate_sfn,
+gate_smp, gate_smn, gate_tp and gate_tn follow, each between two VSS guards,
+so no bootstrapped gate runs beside VDD, a clock or an input. The ties that
+join the two groups lie on the axis between the top-plate bootstraps, each P
+tie as far above the axis as its N twin is below it and phi1e_n on the axis
+itself, so the P and N columns run equally long to their bootstraps. Where a
+pair's row taps lie off the axis, the shorter bus column runs past its tie to
+the length of its twin. In the MDAC switch row the tracks go down from the
+switches as VCMI, VSS, INN, INP, VSS, TMN, VSS, TMP, VSS, BN4 to BN1, VSS,
+BP4 to BP1 and VSS, so no input drop crosses a bottom-plate track and every
+bottom-plate drop crosses both input tracks. The INN drops run on past their
+track to the INP track without a via, so the input drops of both halves run
+equally far beside the bottom-plate drops of their switches. In the band
+between the flash tiers a VSS line runs over gate_tn and its mirror under
+gate_tp along the whole field. The flash feed row and the field are
+unchanged. The cell is 395.5 x 137.7 um against 380.3 x 146.4 um and carries
+2,045 fF of wiring against 1,906 fF.
+
+The P and N couplings of each matched pair before and after the redraw are
+given in the following table. Each figure is the sum of the extracted
+capacitors on the net, read by `python3 -m bidfront.coupling --pairs` from the
+merged extraction (make extraction) of commit b8b61f7 before and of commit
+5e7e04c after. The last column names the neighbour whose couplings to the P
+net and to the mirrored N net differ most after the redraw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 26
+
+   * - Pair
+     - Before, P (fF)
+     - Before, N (fF)
+     - After, P (fF)
+     - After, N (fF)
+     - Largest difference after, P against N (fF)
+   * - INP, INN
+     - 115.67
+     - 113.03
+     - 96.60
+     - 98.45
+     - INP to FINP against INN to FINN, 3.88 against 5.64
+   * - gate_smp, gate_smn
+     - 68.51
+     - 67.70
+     - 66.39
+     - 66.32
+     - gate_smp to gate_tp against gate_smn to gate_tn, 8.90 against 8.57
+   * - gate_sfp, gate_sfn
+     - 54.01
+     - 55.02
+     - 54.42
+     - 54.61
+     - to VSS, 27.33 against 27.89
+   * - gate_tp, gate_tn
+     - 96.69
+     - 100.99
+     - 116.87
+     - 118.05
+     - to VSS, 80.53 against 83.17
+   * - FINP, FINN
+     - 179.78
+     - 164.56
+     - 180.81
+     - 164.62
+     - to VSS, 118.69 against 97.08
+   * - TMP, TMN
+     - 45.68
+     - 45.97
+     - 46.19
+     - 46.38
+     - TMP to BN1 against TMN to BP1, 0.57 against 1.64
+   * - BP1 to BP4, BN1 to BN4
+     - 30.30 to 37.20
+     - 28.35 to 34.67
+     - 25.00 to 33.44
+     - 25.40 to 32.79
+     - BP2 to BP3 against BN2 to BN3, 9.38 against 7.38
+   * - TP1 to TP6, TN1 to TN6
+     - 25.53 to 32.66
+     - 26.06 to 32.99
+     - 25.54 to 32.69
+     - 26.06 to 32.99
+     - TPk to FINP against TNk to FINN, 5.36 to 5.38 against 5.71
+   * - HP1 to HP6, HN1 to HN6
+     - 6.08 to 15.11
+     - 6.14 to 11.87
+     - 8.15 to 15.11
+     - 6.14 to 11.87
+     - HP5 to VSS against HN5 to VSS, 9.34 against 4.13
+
+The couplings that the review of the second landing named (bidfront design
+review of the architecture plan, Section 5, D8 and D9) are given in the
+following table from the same two extractions. The VDD and clock couplings
+that remain on the gate nets lie inside the bootstrap cells, which are the
+same for both halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Coupling
+     - Before, P (fF)
+     - Before, N (fF)
+     - After, P (fF)
+     - After, N (fF)
+   * - VDD to gate_smp, gate_smn
+     - 16.72
+     - 6.19
+     - 6.14
+     - 6.12
+   * - VDD to gate_tp, gate_tn
+     - 7.46
+     - 12.97
+     - 7.14
+     - 6.90
+   * - VDD to gate_sfp, gate_sfn
+     - 7.45
+     - 6.43
+     - 6.27
+     - 6.25
+   * - INP to gate_smp, INN to gate_smn
+     - 1.06
+     - 11.38
+     - 1.18
+     - 1.23
+   * - PHI1 to gate_sfp, gate_sfn
+     - 7.73
+     - 4.24
+     - 4.16
+     - 4.16
+   * - PHI1E to gate_sfp, gate_sfn
+     - 1.78
+     - 0.08
+     - 0.02
+     - 0.04
+   * - phi1e_n to INP, INN
+     - 5.50
+     - 0.10
+     - 0.02
+     - 0.00
+   * - INP to BP1 to BP4, INN to BN1 to BN4
+     - 38.19
+     - 26.85
+     - 12.02
+     - 12.02
+   * - INP to BN1 to BN4, INN to BP1 to BP4
+     - 1.07
+     - 4.25
+     - 0.34
+     - 0.19
+
+The flash field's own couplings did not move. `python3 -m bidfront.coupling`
+prints the same couplings between comparators on both extractions, with
+worst_drive_ff 0.002, worst_plate_ff 0.048 and plate_imbalance_ff 0.571, and
+FINP grows from 179.78 to 180.81 fF.
+
+The figures of the benches on the two extractions are given in the following
+table. Every figure comes from the merged extraction at tt unless the row names
+another corner. The before column of the slope and settling rows comes from
+commit b8b61f7, rerun with `signoff sim crossings/bidfront.toml slope --corner
+tt` and `signoff sim signoff/bidfront.toml settling --corner tt`. The before
+psrr figures come from the clean-clone check of commit 270563e, and the before
+comparator figures from the shielded drawing of Section 1.1. The after column
+is commit 5e7e04c, with `make slope`, `signoff sim signoff/bidfront.toml psrr
+--corner CORNER`, `signoff sim signoff/bidfront.toml comparator --corner tt
+--samples 0` and `signoff sim signoff/bidfront.toml settling --corner tt`, each
+bench run with `-j 1`. The schematic column of psrr is the schematic sampler
+with its estimated loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted
+     - Schematic
+     - Before
+     - After
+   * - make slope, residue error at PHI2E (mV)
+     -
+     - 0.189
+     - 0.028
+   * - make slope, left in the next cycle (mV)
+     -
+     - 0.085
+     - 0.058
+   * - psrr at tt, seeds 1 and 2 (dB)
+     - 62.4, 65.9
+     - 54.2, 52.7
+     - 63.7, 70.8
+   * - psrr at ff_cold, seeds 1 and 2 (dB)
+     - 62.7, 66.2
+     - 52.8, 51.8
+     - 64.8, 67.3
+   * - psrr at ss_hot, seeds 1 and 2 (dB)
+     - 62.4, 67.6
+     - 55 or more, 53.9
+     - 60.0, 74.8
+   * - psrr at ss_cold, seeds 1 and 2 (dB)
+     - 51.8, 56.6
+     - 62.6, 55 or more
+     - 51.8, 54.2
+   * - comparator offsets 1 to 6, nominal (mV)
+     -
+     - -0.94, -1.00, -0.95, +0.98, +1.00, -1.00
+     - -0.97, -1.00, -0.96, -0.98, +1.00, -1.00
+   * - flash_plate_settling, nominal (mV)
+     -
+     - 0.0052
+     - 0.0043
+   * - settling_error (mV)
+     -
+     - 0.021
+     - 0.022
+   * - phi2e_lead (ns)
+     -
+     - 0.495
+     - 0.495
+
+The slope error falls under the plan's 0.05 mV, and the psrr at tt, ss_hot
+and ff_cold clears the schematic's figures less 3 dB in both seeds (59.4 and
+62.9 dB at tt). At ss_cold the redrawn sampler reads what the schematic reads,
+within 2.4 dB, and misses the 55 dB stretch in both seeds, as the table of
+failures below gives. The comparator bench finds each trip to within 1 mV, so
+the fourth offset's change of sign lies inside its step.
+
+The drawn sampler's own configuration, `signoff run signoff/sampler.toml` on
+commit 5e7e04c, passed drc, lvs, pex and the planted fault, which LVS still
+catches (xsfp drawn at W = 2.1 um against 2.4 um). The kit's KLayout DRC deck,
+run by hand on one thread with its main table (density rules left to chip
+level), reports no violation. The overstress bench of that run reads 171.2 mV
+(tt), 172.3 mV (ss_hot), 208.6 mV (ss_cold) and 182.5 mV (ff_cold) over the
+supply, against 188.8, 174.7, 207.7 and 195.9 mV before, and the largest
+voltage on any device is 1.371, 1.252, 1.289 and 1.502 V. sampler_overstress
+stays missed and on the pending list, and sampler_kit_rating is met.
+
+The failures met while the sampler was redrawn are given in the following
+table. Each figure comes from an extraction of that drawing read by
+`python3 -m bidfront.coupling --pairs`, or from the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Failure and cause
+     - Fix
+   * - With the bus guards and the reflected bootstraps in place but the ties
+       still above the cell, gate_sfp and gate_sfn carried 57.8 and 74.4 fF,
+       gate_tp and gate_tn 113.1 and 135.4 fF, and INP and INN 98.6 and
+       109.7 fF. Each N column ran from the lower half of the bootstrap column
+       to the top of the cell, past the whole P half, while its P twin started
+       in the upper half. make slope at tt already read 0.041 mV on this
+       drawing.
+     - The ties moved onto the axis between the top-plate bootstraps, each P
+       tie mirrored by its N twin, with the shorter bus column of a pair run
+       on to the length of its twin. The gate pairs then agree within 0.2 fF
+       in total, apart from gate_tp and gate_tn.
+   * - The VSS line over gate_tn, which parts it from the upper tier's FINP
+       and HP tracks (2.1 fF to FINP and 3.4 fF to HP4 to HP6 before), added
+       about 20 fF along the band, so gate_tp carried 97.0 fF against 118.0 fF
+       on gate_tn.
+     - Its mirror under gate_tp, which leaves 117.0 against 118.2 fF. The
+       two top-plate gate nets now carry about 20 and 17 fF more than before.
+   * - With a VSS line between the input tracks, INP coupled 14.29 fF to BP1
+       to BP4 against 9.75 fF from INN to BN1 to BN4 (commit 09654c2). Within
+       each SM switch the input drops run beside the bottom-plate drops down
+       to their track, and the INP track lay two pitches farther from the
+       switches than the INN track. make slope at tt read 0.042 mV.
+     - The VSS line between the input tracks went out, and the INN drops run
+       on to the INP track without a via. Both inputs then couple 12.02 fF
+       to their plates, and make slope at tt reads 0.028 mV (commit
+       5e7e04c).
+   * - The VSS line over gate_tn lies 0.65 um from the upper tier's HP tracks,
+       so HP4 to HP6 carry 10.3 to 14.0 fF in all against 6.3 to 11.5 fF on
+       HN4 to HN6, where the totals agreed within 0.3 fF before. HP1 to HP3
+       already carried 2.0 to 3.2 fF more than HN1 to HN3 through the lower
+       tier's shield.
+     - None. The drive plates are held by their reference switches when the
+       top plates float, and the nominal trips and plate settling stayed
+       within the bench's step.
+   * - The psrr at ss_cold reads 51.8 and 54.2 dB in seeds 1 and 2, under the
+       55 dB stretch, against 62.6 dB and 55 dB or more in the clean-clone
+       check of commit 270563e. The schematic reads 51.8 and 56.6 dB there,
+       so the mirrored drawing reads the schematic's own figure at ss_cold,
+       and the higher figures before came with the unequal couplings of that
+       drawing. The cause inside the schematic has not been separated.
+     - None. The locked 46 dB row holds with 5.8 dB to spare, and the
+       stretch, which gates nothing, is missed at ss_cold alone.
+
 2. Open failures
 ================
 

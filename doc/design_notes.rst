@@ -1808,8 +1808,10 @@ table. Every figure comes from the merged extraction at tt unless the row names
 another corner. The before column of the slope and settling rows comes from
 commit b8b61f7, rerun with `signoff sim crossings/bidfront.toml slope --corner
 tt` and `signoff sim signoff/bidfront.toml settling --corner tt`. The before
-psrr figures come from the clean-clone check of commit 270563e, and the before
-comparator figures from the shielded drawing of Section 1.1. The after column
+psrr figures at tt and ff_cold come from the clean-clone check of commit
+270563e, and those at ss_hot and ss_cold from reruns of the psrr bench on the
+extraction of commit b8b61f7. The before comparator figures come from the
+shielded drawing of Section 1.1. The after column
 is commit 5e7e04c, with `make slope`, `signoff sim signoff/bidfront.toml psrr
 --corner CORNER`, `signoff sim signoff/bidfront.toml comparator --corner tt
 --samples 0` and `signoff sim signoff/bidfront.toml settling --corner tt`, each
@@ -1842,11 +1844,11 @@ with its estimated loads.
      - 64.8, 67.3
    * - psrr at ss_hot, seeds 1 and 2 (dB)
      - 62.4, 67.6
-     - 55 or more, 53.9
+     - 56.8, 53.9
      - 60.0, 74.8
    * - psrr at ss_cold, seeds 1 and 2 (dB)
      - 51.8, 56.6
-     - 62.6, 55 or more
+     - 62.6, 60.5
      - 51.8, 54.2
    * - comparator offsets 1 to 6, nominal (mV)
      -
@@ -1927,8 +1929,8 @@ table. Each figure comes from an extraction of that drawing read by
        top plates float, and the nominal trips and plate settling stayed
        within the bench's step.
    * - The psrr at ss_cold reads 51.8 and 54.2 dB in seeds 1 and 2, under the
-       55 dB stretch, against 62.6 dB and 55 dB or more in the clean-clone
-       check of commit 270563e. The schematic reads 51.8 and 56.6 dB there,
+       55 dB stretch, against 62.6 and 60.5 dB on the extraction of commit
+       b8b61f7. The schematic reads 51.8 and 56.6 dB there,
        so the mirrored drawing reads the schematic's own figure at ss_cold,
        and the higher figures before came with the unequal couplings of that
        drawing. The cause inside the schematic has not been separated.

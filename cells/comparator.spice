@@ -60,10 +60,10 @@ xm22  outb  OUT   poutb VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1   $ mirrors xm1
 * ------------------------------------------------------------------------------
 * VCM is mid-rail, where both halves of the gate have the least drive, so these
 * switches set the plate settling before PHIC and are the widest in the cell.
-xm23  FINP  PHI1B VCM   VSS  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ six in parallel on FINP, 4x cut the tt trip error from 12% to 3%
-xm24  FINP  PHI1  VCM   VDD  sg13_lv_pmos  w=16u   l=0.13u  ng=8   $ carries most of the charge at VCM, 2x nmos
-xm25  FINN  PHI1B VCM   VSS  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ matched to xm23
-xm26  FINN  PHI1  VCM   VDD  sg13_lv_pmos  w=16u   l=0.13u  ng=8   $ matched to xm24
+xm23  FINP  PHI1B VCM   VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=6   $ six in parallel on FINP, 1.5x settles the extracted bus at ss_cold
+xm24  FINP  PHI1  VCM   VDD  sg13_lv_pmos  w=24u   l=0.13u  ng=12  $ carries most of the charge at VCM, 2x nmos
+xm25  FINN  PHI1B VCM   VSS  sg13_lv_nmos  w=12u   l=0.13u  ng=6   $ matched to xm23
+xm26  FINN  PHI1  VCM   VDD  sg13_lv_pmos  w=24u   l=0.13u  ng=12  $ matched to xm24
 
 * ------------------------------------------------------------------------------
 * Cth bottom plates, REFA and REFB crossed on the PHI1 fall

@@ -10,8 +10,8 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 xm0   tail  PHIC  VSS   VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ 8u tail gained under 1 ps at ss_cold, table latch_delay
-xm1   dp    INP   tail  VSS  sg13_lv_nmos  w=8u    l=0.26u  ng=4   $ 2.08 um^2, 621 ps at 3.5 mV ss_cold, tables latch_delay and latch_offset
-xm2   dn    INN   tail  VSS  sg13_lv_nmos  w=8u    l=0.26u  ng=4   $ matched to xm1
+xm1   dp    INP   tail  VSS  sg13_lv_nmos  w=16u   l=0.26u  ng=8   $ 4.16 um^2, 3/4 of the latch offset, table latch_offset
+xm2   dn    INN   tail  VSS  sg13_lv_nmos  w=16u   l=0.26u  ng=8   $ matched to xm1
 xm3   lp    ln    dp    VSS  sg13_lv_nmos  w=1.5u  l=0.2u   ng=1   $ l=0.2u has 60 mV less vth than 0.13u at ss_cold, 90 ps faster
 xm4   ln    lp    dn    VSS  sg13_lv_nmos  w=1.5u  l=0.2u   ng=1   $ matched to xm3
 xm5   lp    ln    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ 1u beat 1.5u and 3u by 40 to 100 ps at ss_cold
@@ -21,8 +21,8 @@ xm6   ln    lp    VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ matched to 
 * full rail. Each drain therefore also drives the opposite gate through a
 * dummy whose two overlaps equal the pair's drain overlap, which turns the
 * drain kickback into common mode.
-xm35  dp    INN   dp    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ 2 x 4u of overlap = 8u pair drain overlap
-xm36  dn    INP   dn    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ matched to xm35
+xm35  dp    INN   dp    VSS  sg13_lv_nmos  w=8u    l=0.13u  ng=1   $ 2 x 8u of overlap = 16u pair drain overlap
+xm36  dn    INP   dn    VSS  sg13_lv_nmos  w=8u    l=0.13u  ng=1   $ matched to xm35
 
 * ------------------------------------------------------------------------------
 * Reset while PHIC low

@@ -22,10 +22,10 @@ STDCELL    = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", 
 # ------------------------------------------------------------------------------
 # Sweep grid
 # ------------------------------------------------------------------------------
-PAIR_WIDTHS   = [2.0, 4.0, 8.0]                      # um, total over two fingers
+PAIR_WIDTHS   = [2.0, 4.0, 8.0, 16.0]                # um, total, in fingers of 2 um
 PAIR_LENGTHS  = [0.26, 0.5, 1.0]                     # um
 INPUT_DIFFS   = [0.5, 1.0, 2.0, 3.5, 10.0, 50.0]     # mV at the latch input
-OFFSET_SIZES  = [(2.0, 0.5), (4.0, 0.26), (4.0, 0.5), (8.0, 0.26)]
+OFFSET_SIZES  = [(2.0, 0.5), (4.0, 0.26), (4.0, 0.5), (8.0, 0.26), (16.0, 0.26)]
 OFFSET_SEEDS  = list(range(1, 13))
 CORNERS = {
     "tt":      {"mos": "mos_tt", "vdd": 1.20, "temp": 25},
@@ -51,13 +51,18 @@ CELL = os.path.join(ROOT, "cells", "comparator.spice")
 
 
 def latch_netlist(width, length):
-    """The comparator cell with its input pair resized."""
+    """The comparator cell with its input pair and neutralising dummies resized."""
     text = open(CELL).read()
-    for device in ("xm1", "xm2"):
-        pattern = rf"^({device}\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+)w=\S+\s+l=\S+"
-        text, count = re.subn(pattern, rf"\g<1>w={width}u l={length}u", text, flags=re.M)
+    fingers = max(1, round(width / 2))
+    sizes = {"xm1": f"w={width}u l={length}u ng={fingers}",
+             "xm2": f"w={width}u l={length}u ng={fingers}",
+             "xm35": f"w={width / 2}u l=0.13u ng=1",
+             "xm36": f"w={width / 2}u l=0.13u ng=1"}
+    for device, size in sizes.items():
+        pattern = rf"^({device}\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+)w=\S+\s+l=\S+\s+ng=\S+"
+        text, count = re.subn(pattern, rf"\g<1>{size}", text, flags=re.M)
         if count != 1:
-            sys.exit(f"input pair device {device} not found in {CELL}")
+            sys.exit(f"input device {device} not found in {CELL}")
     return text
 
 

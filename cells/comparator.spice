@@ -10,7 +10,7 @@
 * StrongARM latch
 * ------------------------------------------------------------------------------
 xm0   tail  PHIC  VSS   VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ 8u tail gained under 1 ps at ss_cold, table latch_delay
-xm1   dp    INP   tail  VSS  sg13_lv_nmos  w=16u   l=0.26u  ng=8   $ 4.16 um^2, 3/4 of the latch offset, table latch_offset
+xm1   dp    INP   tail  VSS  sg13_lv_nmos  w=16u   l=0.26u  ng=8   $ 4.16 um^2, 608 ps at 3.5 mV ss_cold, tables latch_delay and latch_offset
 xm2   dn    INN   tail  VSS  sg13_lv_nmos  w=16u   l=0.26u  ng=8   $ matched to xm1
 xm3   lp    ln    dp    VSS  sg13_lv_nmos  w=1.5u  l=0.2u   ng=1   $ l=0.2u has 60 mV less vth than 0.13u at ss_cold, 90 ps faster
 xm4   ln    lp    dn    VSS  sg13_lv_nmos  w=1.5u  l=0.2u   ng=1   $ matched to xm3

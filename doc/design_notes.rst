@@ -1264,8 +1264,9 @@ Each attempt is recorded below with the reason it did not close the case.
 
 The change that closes the case is therefore known, the VCM switches of the
 comparator at 1.5 to 2 times their width, or a lighter FIN bus in the redraw
-of the sampler, but it stays out of the cell until the whole check has run
-with it.
+of the sampler. The cell now carries the switches at 1.5 times their width
+together with the doubled input pair of Section 1.11, whose comparator runs
+close the case. The other benches have not yet run with them.
 
 1.5 Noise of the OTA
 --------------------
@@ -1637,6 +1638,133 @@ Both together leave a run near 50 s alone, which in a loaded check reaches
 about the 64 s of today, so the row stays on the pending list with these
 records. The check's whole cost stays inside its 300 CPU-minutes.
 
+1.11 Comparator offset budget
+-----------------------------
+
+The plan budgets 28 mV for comparator_offset, the mean plus three sigma of
+the largest offset magnitude of the six comparators over 20 seeds at tt.
+With the 2.08 um2 input pair the row read 31.0 mV on the shielded
+extraction. A latch offset reaches the input multiplied by (Cin + Cth +
+Cpar)/Cin, and Cpar holds the input pair's gate as well as the 25.5 to 33 fF
+of drawn wiring, so a larger pair lowers the latch's own offset and raises
+that factor at the same time.
+
+The offset of the latch alone was split first. The offset staircase and the
+decision-time run of the latch sweep (sizing/latch.py) were called by hand
+on copies of the cell of commit b8b61f7 with one group of devices resized,
+with 24 mismatch seeds at tt and the delay at 3.5 mV and ss_cold. These
+figures are from the schematic of the comparator with ideal inputs, and
+their sigma is that of the 24 trips in 0.5 mV steps. They are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Devices resized
+     - Latch sigma (mV)
+     - Correlation with the cell's trips
+     - Delay at 3.5 mV, ss_cold (ps)
+   * - None, the cell of b8b61f7
+     - 4.37
+     - 1.00
+     - 629.4
+   * - Cross-coupled NMOS xm3, xm4 at 3/0.2 um
+     - 4.13
+     - 0.99
+     - 653.0
+   * - Cross-coupled NMOS xm3, xm4 at 4.5/0.26 um in three fingers
+     - 4.00
+     - 0.96
+     - 665.6
+   * - Input pair at 12/0.26 um in six fingers, dummies at 6 um
+     - 3.75
+     - 0.98
+     - 622.1
+   * - Input pair at 16/0.26 um in eight fingers, dummies at 8 um
+     - 3.30
+     - 0.98
+     - 608.3
+
+The input pair therefore sets about three quarters of the latch's variance
+and the cross-coupled NMOS most of the rest, so four times the NMOS area
+takes 8% off the latch sigma and costs 36 ps. Doubling the pair takes 24%
+off it and gains 21 ps, because the wider pair discharges the drains
+faster. The sweep's own tables, made again on the changed cell (`python3 latch.py`
+in sizing/ at commit 9ec3b5c, schematic), read a latch sigma of 1.75 against
+2.39 mV over their 12 seeds for the 16 and 8 um pairs, and 608.3 against
+629.4 ps at 3.5 mV and ss_cold. At tt the 16 um pair decides 12.6 ps later,
+384.9 against 372.3 ps.
+
+The bench's estimate of the devices on a flash top plate (bidfront.bench)
+grows from 13 to 25 fF with the doubled pair, which raises the factor of the
+outer comparators, with 12.5 fF of Cth and 33 fF of wiring, from about 2.46
+to 2.76, 12% more. The doubled pair was therefore expected to bring the row
+to about 31.0 x 0.755 x 1.12 = 26.3 mV. The attempt is given in the
+following table. Its run carried the VCM switches at 1.5 times their width
+as well (Section 1.4), which are in the cell from the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Cause
+     - Change
+     - Result
+   * - comparator_offset read 31.0 mV on the extraction, over the plan's
+       28 mV, with three quarters of the latch's variance in the 2.08 um2
+       input pair.
+     - Input pair xm1, xm2 from 8/0.26 um in four fingers to 16/0.26 um in
+       eight (4.16 um2 a device), neutralising dummies xm35, xm36 from 4 to
+       8 um (commit 515719c).
+     - Extracted, `signoff sim signoff/bidfront.toml comparator --corner tt
+       --samples 20 -j 2` at commit 515719c. comparator_offset 25.50 mV, the
+       largest offset magnitude 13.39 mV mean and 4.04 mV sigma over the 20
+       seeds, flash_plate_settling 0.0040 mV on the nominal sample. Met.
+
+The largest offset of a seed now lies between 6.9 and 19.0 mV, and the six
+offsets of all 20 seeds between -19.0 and +17.0 mV. The nominal offsets read
++0.96, -1.00, -2.96, -0.98, -1.00 and -3.00 mV, against -0.94, -1.00, -0.95,
++0.98, +1.00 and -1.00 mV before, so the nominal trips of comparators 3 to 6
+moved by about -2 mV, two of the bench's 1 mV steps, and that of
+comparator 1 by +1.9 mV. The run does not separate those shifts between the
+pair and the VCM switches. The flash plate
+settling of the nominal sample moved from 0.0052 to 0.0040 mV at tt.
+
+The runs that the changed cell must keep are given in the following table.
+Every figure is extracted, and the cell of each run is that of commit
+515719c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Run
+     - Result
+   * - `signoff sim signoff/bidfront.toml comparator --corner ss_cold
+       --samples 2 -j 2` at commit 9ec3b5c, flash_plate_settling of the
+       nominal sample, seed 1 and seed 2
+     - 0.0256, 0.4345 and 0.0826 mV, against 0.5465, 0.056 and 4.398 mV
+       before (Section 1.4). Met in all three.
+   * - `signoff sim signoff/bidfront.toml comparator --corner ss_cold
+       --samples 0` at commit 9ec3b5c, flash_plate_settling
+     - 0.0256 mV. Met.
+   * - `signoff sim signoff/bidfront.toml comparator --corner tt --samples
+       0` at commit 9ec3b5c, flash_plate_settling
+     - 0.0040 mV. Met.
+   * - Latch delay at 3.5 mV and ss_cold, table latch_delay (schematic)
+     - 608.3 ps against 629.4 ps for the cell of b8b61f7. Held.
+
+The top plates of seed 1 at ss_cold read 7.922, 7.612 and 7.403 mV at 150,
+100 and 50 ps before PHIC, so they still move by 0.2 mV in the last 50 ps,
+which the extrapolation returns as 0.43 mV. The doubled pair's gate adds to
+the load that each top plate settles through its switch, and seed 1 has lost
+most of its margin for it. The comparator_offset figure of the same
+ss_cold run, over its two seeds, read 22.7 mV. The changed pair and VCM switches have not been
+run in the other benches, the sine and ramp benches and the psrr, settling,
+recovery and startup benches at every corner, nor in the model and agreement
+benches, whose comparator decks take the cell from the run's netlist.
+
 2. Open failures
 ================
 
@@ -1649,10 +1777,10 @@ input-referred) is missed, as the .noise estimate of the ota bench is 111 uV
 at tt with the amplify-phase switches and the back end's sampling switches in
 the loop. Of the three changes tried (Section 1.5), the one that reaches
 88 uV slows both loops and is not in the cell. The flash plates of
-comparator 6 do not settle within 1 mV before PHIC at ss_cold with seed 2,
-because the extracted FIN buses settle slowly, and wider VCM switches in the
-comparator mend it but have not been run against the locked rows (Section
-1.4). The check keeps gear integration at reltol 3e-4, the only setting
+comparator 6 now settle within 1 mV before PHIC at ss_cold with every sample
+of the comparator bench, with the VCM switches of the comparator at 1.5 times
+their width, but the stage's other benches have not run with those switches
+or with the doubled input pair of Section 1.11. The check keeps gear integration at reltol 3e-4, the only setting
 that has run every stage bench without a time-step stop, and its cost
 follows the machine (README, Section 5). The drawn sampler still couples its
 input trunks to the MDAC bottom plates, so an input that moves in the

@@ -1724,12 +1724,22 @@ as well (Section 1.4), which are in the cell from the same commit.
 
 The largest offset of a seed now lies between 6.9 and 19.0 mV, and the six
 offsets of all 20 seeds between -19.0 and +17.0 mV. The nominal offsets read
-+0.96, -1.00, -2.96, -0.98, -1.00 and -3.00 mV, against -0.94, -1.00, -0.95,
-+0.98, +1.00 and -1.00 mV before, so the nominal trips of comparators 3 to 6
-moved by about -2 mV, two of the bench's 1 mV steps, and that of
-comparator 1 by +1.9 mV. The run does not separate those shifts between the
-pair and the VCM switches. The flash plate
-settling of the nominal sample moved from 0.0052 to 0.0040 mV at tt.
++0.96, -1.00, -2.96, -0.98, -1.00 and -3.00 mV, and flash_plate_settling
+0.0040 mV.
+
+The two changes were separated by the same 20-seed command at tt run on the
+cell of commit d2b68ba, which holds the VCM switches at 1.5 times their width
+with the 2.08 um2 pair (extracted). comparator_offset read 30.52 mV, with
+16.29 mV mean and 4.74 mV sigma of the largest offset, so the switches alone
+take 0.5 mV off the 31.0 mV and the doubled pair the other 5.0 mV. The
+nominal offsets of that run read -0.95, -1.00, -0.96, -0.98, -1.00 and -3.00
+mV and flash_plate_settling 0.0041 mV, so the doubled pair moved the nominal
+trips of comparators 1 and 3 by +1.9 and -2.0 mV, two of the bench's 1 mV
+steps. Comparators 4 to 6 read about 2 mV lower than in the shielded run of
+Section 1.1, which had the 1.04 um2 pair, and no run separates that shift
+between the 2.08 um2 pair and the switches. The supply power of the six
+comparators in the bench (power_uw, nominal, tt) read 5.42 uW with the
+switches alone and 7.25 uW with the doubled pair.
 
 The runs that the changed cell must keep are given in the following table.
 Every figure is extracted, and the cell of each run is that of commit

@@ -190,10 +190,10 @@ references come from the system and do not move with the supply.
 
 The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
-|VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.52 V (ff_cold)
-on the extracted sampler (overstress bench, clean-clone check of b8b61f7), so the stage keeps at least 0.13 V of margin to
+|VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.50 V (ff_cold)
+on the extracted sampler (overstress bench, clean-clone check of 399f305), so the stage keeps at least 0.14 V of margin to
 the kit's rating. The project's tighter target of the corner's supply plus
-50 mV is missed, with 175 mV (ss_hot) to 206 mV (ss_cold) over the supply at
+50 mV is missed, with 171 mV (tt) to 209 mV (ss_cold) over the supply at
 the turn-on of the top-plate bootstraps, and stands on the pending list as out of
 reach after three recorded attempts (design notes, Section 1).
 
@@ -273,22 +273,22 @@ figure comes from the clean-clone check named below the table.
      - Netlist
    * - settling_error
      - at most 0.5 mV
-     - 0.006 (ss_hot) to 0.036 mV (ff_cold)
+     - 0.008 (ss_hot) to 0.049 mV (ff_cold)
      - all four
      - extracted
    * - aperture_mismatch
      - at most 12 mV
-     - 1.41 (ff_cold) to 2.43 mV (ss_hot)
+     - 1.47 (ss_cold) to 2.83 mV (ss_hot)
      - all four
      - extracted
    * - comparator_offset, mean + 3 sigma of 20 seeds
      - at most 50 mV
-     - 31.0 mV
+     - 23.8 mV
      - tt
      - extracted
    * - decision_error_mv (goal)
      - at most 50 mV
-     - 33.5 mV
+     - 26.7 mV
      - tt, worst aperture
      - extracted
    * - ota_dc_gain
@@ -308,7 +308,7 @@ figure comes from the clean-clone check named below the table.
      - schematic
    * - psrr, two mismatch seeds a corner
      - at least 46 dB
-     - 51.8 (ff_cold seed 2) to 62.6 dB (ss_cold seed 1)
+     - 51.7 (ss_cold seed 1) to 74.1 dB (ss_hot seed 2)
      - all four
      - extracted
    * - power
@@ -318,12 +318,12 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - conversion_typical
      - at least 57 dB
-     - 62.2 dB, no transient noise
+     - 60.6 dB, no transient noise
      - tt
      - extracted
    * - conversion_corners
      - at most 2 LSB
-     - 0.48 (ff_cold) to 0.53 LSB (tt)
+     - 0.49 (ff_cold) to 0.53 LSB (ss_cold)
      - all four
      - extracted
    * - startup
@@ -333,12 +333,12 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - sndr_model, two mismatch samples a corner
      - at least 57 dB
-     - 59.54 (ss_hot sample 2) to 59.89 dB (ff_cold sample 1)
+     - 59.33 (ss_hot sample 1) to 59.83 dB (ss_cold sample 2)
      - all four
      - model
    * - model_agreement
      - at most 1.5 mV
-     - 0.885 mV rms, 1.63 mV at worst
+     - 0.795 mV rms, 1.56 mV at worst
      - tt
      - model and extracted
    * - calibration_failures, calibration_cycles
@@ -358,18 +358,18 @@ figure comes from the clean-clone check named below the table.
      - routed engine
    * - sampler_kit_rating (project)
      - at most 1.65 V
-     - 1.25 (ss_hot) to 1.52 V (ff_cold)
+     - 1.25 (ss_hot) to 1.50 V (ff_cold)
      - all four
      - extracted
    * - sampler_overstress (project)
      - at most 50 mV
-     - 175 (ss_hot) to 206 mV (ss_cold), missed
+     - 171 (tt) to 209 mV (ss_cold), missed
      - all four
      - extracted
 
 Every figure comes from one run of `bash .ci/run` on a clean clone of commit
-b8b61f7 with an empty HOME, started at 21:26 UTC on 2026-12-23, which ended
-with exit 0 in 41 minutes and 277 CPU-minutes, with SIGNOFF PASS for the
+399f305 with an empty HOME, started at 23:47 UTC on 2026-12-23, which ended
+with exit 0 in 42 minutes and 287 CPU-minutes, with SIGNOFF PASS for the
 stage's configuration and SIGNOFF OPEN for the sampler's. Its per-corner
 tables are build/signoff/bidfront/spec/table.md and
 build/signoff/sampler/spec/table.md. The open row is sampler_overstress, and
@@ -399,7 +399,7 @@ are silent in transient.
 .. image:: model_amplitude.png
 
 PSRR and the settling error over the four corners, both on the extracted
-sampler in the clean-clone check of b8b61f7, are shown below. The plots of
+sampler in the clean-clone check of 399f305, are shown below. The plots of
 this section are made by `make figures` from that check's run folders.
 
 .. image:: corners.png
@@ -408,8 +408,14 @@ this section are made by `make figures` from that check's run folders.
 =========
 
 The drawn sampler (layout/sampler.py, KLayout PCells of the kit) is shown
-below. It passes the kit's KLayout DRC deck and LVS against its schematic in
-the sampler's own sign-off configuration.
+below. Its N half is the mirror of its P half about a horizontal axis through
+the bootstrap column, and its input tracks are shielded from the MDAC bottom
+plates by grounded lines, so both inputs couple 12.0 fF to their bottom plates
+and an input slewing at 13.7 mV/ns moves the residue by 0.028 mV at tt
+(design notes, Section 1.9). The top-plate gate nets reach the farthest flash
+switch 3.1 ps after the MDAC switch at the kit's typical sheet resistance
+(design notes, Section 1.10). It passes the kit's KLayout DRC deck and LVS
+against its schematic in the sampler's own sign-off configuration.
 
 .. image:: sampler_layout.png
 
@@ -422,7 +428,7 @@ below.
 ========
 
 The stage draws 1.18 mW from VDD at tt while converting the -1 dBFS sine
-(sine bench, extracted sampler, clean-clone check of b8b61f7), against the
+(sine bench, extracted sampler, clean-clone check of 399f305), against the
 specification's 3 mW. Of this,
 the OTA and CMFB take 0.98 mW and the bias mirror 0.15 mW (ota bench,
 schematic, tt). The remaining 0.05 mW or so goes to the six comparators, the
@@ -435,7 +441,7 @@ is not included.
 The figures in the following table are estimates, because ngspice devices
 are silent in transient and a switched circuit has no periodic noise
 analysis here. Each is input-referred and differential, and each comes from
-the clean-clone check of b8b61f7 (ota bench on the schematic, model bench).
+the clean-clone check of 399f305 (ota bench on the schematic, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -454,14 +460,16 @@ the clean-clone check of b8b61f7 (ota bench on the schematic, model bench).
      - 162 uV rms
      - 154 to 175 uV rms
 
-The model's SNDR of 59.5 to 59.9 dB therefore rests on these estimates. The
+The model's SNDR of 59.3 to 59.8 dB therefore rests on these estimates. The
 stretch rows are missed. An SNDR of 60 dB on the model needs the thermal
 noise beside quantization under about 140 uV rms, which takes the OTA under
-about 78 uV rms, more sampling capacitance, or both. A PSRR of 55 dB at every
-corner needs the mirrored drawing of the sampler's P and N halves, since the
-schematic read 62 to 66 dB at tt before the sampler was drawn. The model agrees
-with the transistors within its 1.5 mV row, and what remains of its 0.885 mV
-rms is a step about 0.15% larger and an in-segment gain about 0.07% larger in
-the transistors than in the model, about 0.42 mV a code step (design notes,
-Section 1.7). The comparator offset of 31.0 mV is inside
-its row and over the design budget of 28 mV.
+about 78 uV rms, more sampling capacitance, or both. With the mirrored
+drawing of the sampler's halves the PSRR reads 59.7 to 74.1 dB at tt, ss_hot
+and ff_cold, and 51.7 and 54.0 dB at ss_cold, where the schematic itself read
+51.8 and 56.6 dB, so the 55 dB stretch at ss_cold needs a change in the
+circuit, not in the drawing. The model agrees with the transistors within its
+1.5 mV row. What remained of its 0.885 mV rms in the check of b8b61f7 was a
+step about 0.15% larger and an in-segment gain about 0.07% larger in the
+transistors than in the model, about 0.42 mV a code step (design notes,
+Section 1.7). The comparator offset of 23.8 mV is inside its row and inside
+the design budget of 28 mV.

@@ -2295,6 +2295,16 @@ corners in the check named in the README, and 1.863 mV at tt on the RC
 extraction) stays well inside the plan's 6 mV budget, so SF is not re-ratioed and
 the sampler is unchanged.
 
+On the redrawn sampler (Section 1.9, drawing of commit 5e7e04c, unchanged
+in 399f305), `python3 layout/trunks.py` on its merged extraction reads 116.9
+and 118.0 fF of wiring on gate_tp and gate_tn, 130.2 and 137.1 ohm to the
+MDAC switches xtmp and xtmn and 129.3 to 166.7 ohm to the flash switches at
+the typical sheet resistance. The farthest flash switch, xtp3 and xtn3, opens
+3.10 and 2.93 ps after the MDAC switch (4.28 and 4.09 ps at the high sheet
+resistance), against the plan's 50 ps budget, so no trunk is redrawn. The RC
+sine run and the track deck above were made on the drawing of b8b61f7 and
+have not been made again on the redrawn one.
+
 1.11 Comparator offset budget
 -----------------------------
 
@@ -2444,18 +2454,33 @@ input-referred) is missed, as the .noise estimate of the ota bench is 111 uV
 at tt with the amplify-phase switches and the back end's sampling switches in
 the loop. Of the three changes tried (Section 1.5), the one that reaches
 88 uV slows both loops and is not in the cell. The flash plates of
-comparator 6 now settle within 1 mV before PHIC at ss_cold with every sample
-of the comparator bench, with the VCM switches of the comparator at 1.5 times
-their width, but the stage's other benches have not run with those switches
-or with the doubled input pair of Section 1.11. The check keeps gear integration at reltol 3e-4, the only setting
-that has run every stage bench without a time-step stop, and its cost
-follows the machine (README, Section 5). The drawn sampler still couples its
-input trunks to the MDAC bottom plates, so an input that moves in the
-amplify phase moves the residue (Section 1), and its P and N halves are not
-mirror images, so its PSRR on the extraction lies under the schematic's.
-Both are left to the redraw of the sampler.
+comparator 6 now settle within 1 mV before PHIC at every corner, with the
+VCM switches of the comparator at 1.5 times their width, and read 0.004 to
+0.021 mV in the check of 399f305, but make crossings has not run again with
+the changed comparator. The check keeps gear integration at reltol 3e-4, the
+only setting that has run every stage bench without a time-step stop, and
+its cost follows the machine (README, Section 5).
 
-A model run takes 58 to 64 s in the check against the plan's one minute,
+The sine bench on the redrawn sampler, with the doubled comparator pair,
+reads a transistor SNDR of 60.56 dB at tt, 57.51 dB at ss_hot, 52.99 dB at
+ss_cold and 61.11 dB at ff_cold in the check of 399f305, against 62.16,
+61.10, 58.22 and 60.95 dB in the check of b8b61f7 on the first drawing. Only
+the tt figure is a row (conversion_typical, at least 57 dB), and it is met,
+and the ramp's conversion_corners holds 0.49 to 0.53 LSB at every corner.
+At ss_cold the third harmonic rose from -62.4 to -54.8 dBc in a hand run of
+the redrawn sampler with the earlier comparator (the same deck, make
+extraction on commit 5e7e04c), and it is already in the MDAC's held charge
+before PHI1 falls (-54.1 against -62.2 dBc), so it comes from the MDAC
+sampling and not from the amplify phase or the comparators. The cause in the
+redrawn drawing has not been found. Its top-plate gate nets carry 117 and
+118 fF against 97 and 101 fF before, which slows the top-plate switches'
+turn-off against the SM switches' at the slow corners, and is the first
+suspect. The forced-code repeat of the sine and ramp benches at ss_cold reads
+0.096 mV against the bench's 0.1 mV, where it read 0.046 mV on the first
+drawing.
+
+A model run takes 63 to 72 s in the check of 399f305 against the plan's one
+minute, with the doubled comparator pair in the comparator deck,
 most of it in the comparator and field decks, after three recorded attempts
 (Section 1.8), and stands on the pending list.
 

@@ -352,8 +352,13 @@ sampler unless they say otherwise.
        decide what is redrawn. The skew estimate from the drawn lengths
        belongs to the redraw.
      - settling_error and aperture_mismatch on the extraction at every
-       corner, met (README, Section 2). The skew estimate is open for the
-       redraw.
+       corner, met in the check of 399f305 (README, Section 2). The skew from
+       the drawn lines (layout/trunks.py, design notes Section 1.10) is
+       +3.1 ps on gate_tp and +2.9 ps on gate_tn at the kit's typical sheet
+       resistance on the redrawn sampler, 4.3 ps at the high value, against
+       the 50 ps budget, and one sine run at tt on the RC extraction of the
+       earlier drawing read 1.86 against 1.81 mV of aperture. In place, no
+       trunk redrawn.
    * - D3
      - The flash tiers coupled to each other (HP1 to TN4 1.73 fF, TN1 to
        TP4 3.82 fF), and comparator_offset read 48.6 mV on the extraction
@@ -367,7 +372,10 @@ sampler unless they say otherwise.
        within the bench's 1 mV steps. The drawn top-plate load still raised
        the 20-seed figure to 38.7 mV, so the comparator's input pair was
        doubled, and comparator_offset reads 31.0 mV against 31.6 mV on the
-       schematic. The plan's 28 mV budget stays on the pending list.
+       schematic. With the input pair doubled again to 4.16 um2 a device,
+       comparator_offset reads 23.8 mV on the redrawn extraction in the check
+       of 399f305, inside the plan's 28 mV budget (design notes, Section
+       1.11).
    * - D4
      - The overstress deck found no operating point on the extraction at
        reltol 3e-4, because Magic writes every finger as a device of its
@@ -386,9 +394,12 @@ sampler unless they say otherwise.
        because with the extracted gate net and FIN bus the flash path lagged
        by 0.46 ns at tt and 1.46 ns at ss_hot, where aperture_mismatch read
        20.4 mV against 12 mV.
-     - sine bench at every corner. Met: 1.41 (ff_cold) to 2.43 mV (ss_hot)
-       against the plan's 6 mV budget and the 12 mV row. The statement of
-       (RS + Rtop) C with the extracted loads belongs to the redraw.
+     - sine bench at every corner. Met: 1.47 (ss_cold) to 2.83 mV (ss_hot)
+       in the check of 399f305, against the plan's 6 mV budget and the 12 mV
+       row. (RS + Rtop) C of both paths with the extracted loads of the
+       drawing of b8b61f7 is 299 to 301 ps on the MDAC and 343 to 346 ps on
+       the flash at tt, 725 to 729 against 654 to 672 ps at ss_cold (track
+       deck, design notes Section 1.10), so SF is not re-ratioed. In place.
    * - D6
      - The same check took 222 to 601 CPU-minutes on different machines,
        and the extraction adds devices to every deck.
@@ -416,13 +427,19 @@ sampler unless they say otherwise.
      - sine and ramp forced-code checks on the extraction at every corner,
        met: two cycles of a code agree within 0.087 mV at every corner,
        after the VCMI track and the OTA's reset shorts were also mended
-       (design notes, Section 1). The slope run at tt reads 0.189 mV against 0.05 mV,
-       on the pending list until the redraw.
+       (design notes, Section 1). With the input tracks shielded and both
+       inputs coupling 12.0 fF to their bottom plates, the slope run at tt
+       reads 0.028 mV against 0.05 mV (0.189 mV before, design notes Section
+       1.9), and in the check of 399f305 two cycles of a code agree within
+       0.096 mV at every corner (0.096 mV at ss_cold). Fixed.
    * - D9
      - The P and N halves of the drawing are not mirror images, and the
        extracted PSRR at tt fell by about 11 dB.
      - minor
      - The mirrored redraw.
-     - psrr bench on the extraction at every corner. Open for the redraw:
-       the locked 46 dB holds with 51.8 dB at least, and the 55 dB stretch
-       is missed in 5 of the 8 runs (README, Section 2).
+     - psrr bench on the extraction at every corner, check of 399f305: 63.6
+       and 70.9 dB at tt, 59.7 and 74.1 dB at ss_hot, 51.7 and 54.0 dB at
+       ss_cold and 64.8 and 67.6 dB at ff_cold, each at least the
+       schematic's figure less 3 dB. The 55 dB stretch is missed at ss_cold
+       alone, where the schematic reads 51.8 and 56.6 dB. The matched pairs'
+       couplings are in the design notes, Section 1.9. Fixed.

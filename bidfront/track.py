@@ -7,6 +7,7 @@ import re
 import sys
 from collections import defaultdict
 
+from bidfront.bench import emit
 from bidfront.coupling import CouplingError, capacitors
 from bidfront.measure import spice_number
 
@@ -170,18 +171,20 @@ def main(argv=None):
         return 1
 
     for side, (mdac, flash) in found.items():
-        print(f"sm_{side}_ohm = {mdac['rs']:.1f}")
-        print(f"sf_{side}_ohm = {flash['rs']:.1f}")
-        print(f"top_mdac_{side}_ohm = {mdac['rtop']:.1f}")
-        print(f"top_flash_{side}_ohm = {flash['rtop']:.1f}")
-        print(f"csm_{side}_ff = {mdac['cs']:.1f}")
-        print(f"csf_{side}_ff = {flash['cs']:.1f}")
-        print(f"mdac_design_{side}_ps = {mdac['design'] * 1e-3:.1f}")
-        print(f"flash_design_{side}_ps = {flash['design'] * 1e-3:.1f}")
-        print(f"mdac_loaded_{side}_ps = {mdac['loaded'] * 1e-3:.1f}")
-        print(f"flash_loaded_{side}_ps = {flash['loaded'] * 1e-3:.1f}")
-        print(f"resistance_ratio_{side} = {flash['rs'] / mdac['rs']:.3f}")
-        print(f"capacitance_ratio_{side} = {mdac['cs'] / flash['cs']:.3f}")
+        figures = {f"sm_{side}_ohm":             mdac["rs"],
+                   f"sf_{side}_ohm":             flash["rs"],
+                   f"top_mdac_{side}_ohm":       mdac["rtop"],
+                   f"top_flash_{side}_ohm":      flash["rtop"],
+                   f"csm_{side}_ff":             mdac["cs"],
+                   f"csf_{side}_ff":             flash["cs"],
+                   f"mdac_design_{side}_ps":     mdac["design"] * 1e-3,
+                   f"flash_design_{side}_ps":    flash["design"] * 1e-3,
+                   f"mdac_loaded_{side}_ps":     mdac["loaded"] * 1e-3,
+                   f"flash_loaded_{side}_ps":    flash["loaded"] * 1e-3,
+                   f"resistance_ratio_{side}":   flash["rs"] / mdac["rs"],
+                   f"capacitance_ratio_{side}":  mdac["cs"] / flash["cs"]}
+        for name, value in figures.items():
+            emit(name, value)
     return 0
 
 

@@ -610,12 +610,12 @@ def build(gds):
 
     wiring.check()
     library.write_gds(gds)
-    return top
+    return top, wiring
 
 
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sampler.gds"
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
-    cell = build(target)
+    cell, _ = build(target)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print("sampler %.2f x %.2f um" % (x1 - x0, y1 - y0))

@@ -235,22 +235,8 @@ def drawn(gds):
     """Builds the sampler and returns its top cell and the Metal3 and Metal4 lines."""
     import sampler
 
-    made = []
-    original = sampler.Wiring.__init__
-
-    def recording(self, top):
-        original(self, top)
-        made.append(self)
-
-    sampler.Wiring.__init__ = recording
-    try:
-        top = sampler.build(gds)
-    finally:
-        sampler.Wiring.__init__ = original
-    wiring = [w for w in made if w.top is top]
-    if len(wiring) != 1:
-        raise TrunkError("the drawing holds no single wiring of its top cell")
-    lines = [(LAYERS[layer], net, box) for layer, found in wiring[0].lines.items() for net, box in found]
+    top, wiring = sampler.build(gds)
+    lines = [(LAYERS[layer], net, box) for layer, found in wiring.lines.items() for net, box in found]
     return top, lines
 
 

@@ -68,7 +68,7 @@ make sim      # the stage converting the -1 dBFS 4.9 MHz sine at tt, figures and
 make check    # pytest and signoff run on each configuration in signoff/
 ```
 
-Both build the drawn sampler and its extraction first (`make extraction`, about 3 minutes on a fresh clone). One sine run takes 15 to 35 minutes, by the machine's speed. `.ci/run` installs make, ngspice, klayout and iverilog from Debian where they are missing, checks that signoff, openroad, yosys and the flow scripts in $FLOW_HOME are there, runs `make check` (whose deps target installs numpy, pytest, matplotlib and gdstk) and prints signoff/pending.
+Both build the drawn sampler and its extraction first (`make extraction`, about 3 minutes on a fresh clone). One sine run takes 15 to 35 minutes, by the machine's speed. `.ci/run` installs make, ngspice, klayout, iverilog, magic and netgen (Debian's netgen-lvs) from Debian where they are missing, checks that signoff, openroad, yosys and the flow scripts in $FLOW_HOME are there, runs `make check` (whose deps target installs numpy, pytest, matplotlib and gdstk) and prints signoff/pending.
 
 `make crossings` runs the shortest bench of each block (ota, settling, recovery and comparator of the stage, and the sampler's overstress bench, each with its nominal sample and two mismatch seeds) at the crossings of the specification's ranges, outside the check: slow and cold, fast and hot at 1.08 V, and each process against the opposite passives (crossings/bidfront.toml and crossings/sampler.toml). `make slope` runs the input slope record of the design notes, one run at tt.
 

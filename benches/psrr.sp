@@ -1,6 +1,6 @@
 * psrr  input-referred rejection of 20 mVpp 1 MHz ripple on VDD
 * ==============================================================================
-* psrr.sp  held input, ripple over two periods after four warm-up cycles
+* psrr.sp  ripple on three held inputs after four warm-up cycles
 * ==============================================================================
 .include benches/fixture.spice
 .include benches/initial_state.spice
@@ -20,9 +20,13 @@ xclk    clk    clk01  vddc 0  bench_clock
 vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 
 * ------------------------------------------------------------------------------
-* Input held at +0.1 V through the 200 ohm driver, flash running free
+* Held inputs through the 200 ohm driver, flash running free
 * ------------------------------------------------------------------------------
-vin     vin    0      0.1
+* Cycle n starts with the CLK rise at 10 + 100 n ns. +0.1 V is recorded over
+* cycles 4 to 23, +0.45 V over cycles 26 to 35 and -0.45 V over cycles 38 to
+* 47, each after two cycles that absorb its step. The input moves 5 ns after
+* a CLK rise, after the PHI2E fall, so no residue sees it move.
+vin     vin    0      pwl(0 0.1 2415n 0.1 2415.1n 0.45 3615n 0.45 3615.1n -0.45)
 binp    inps   0      v = {vcm} + v(vin)/2
 binn    inns   0      v = {vcm} - v(vin)/2
 rinp    inps   inp    200
@@ -41,7 +45,7 @@ xbe     resp resn phi2e holdp holdn cm reset vddc 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 2425n uic
+tran 1n 4825n uic
 write bench.raw
 .endc
 .end

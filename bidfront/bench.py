@@ -290,13 +290,24 @@ def phi2e_lead(vectors):
 
 def psrr(arguments):
     record = load([])
-    record.need(arguments.warm + arguments.cycles)
+    held = [(name, first) for name, first in (("high", arguments.high), ("low", arguments.low))]
+    record.need(max([arguments.warm + arguments.cycles]
+                    + [first + arguments.held_cycles for _, first in held]))
     ok, step = measure.settle_check(record.residues[arguments.warm - 2: arguments.warm], SETTLE_LIMIT)
     emit("settle_mv", step * 1e3)
     if not ok:
         raise BenchError(f"residue still moves by {step * 1e3:.3f} mV before the ripple: not settled")
     values = record.residues[arguments.warm: arguments.warm + arguments.cycles]
     emit("psrr_db", measure.psrr_db(values, arguments.periods, arguments.ripple, 4.0))
+
+    # held inputs near full scale, entered while the ripple runs
+    for name, first in held:
+        values = record.residues[first: first + arguments.held_cycles]
+        rejection, drift = measure.psrr_fit(values, arguments.held_periods, arguments.ripple, 4.0)
+        emit(f"settle_{name}_mv", abs(drift) * 1e3)
+        if abs(drift) > SETTLE_LIMIT:
+            raise BenchError(f"residue drifts by {drift * 1e3:.3f} mV over the {name} record: not settled")
+        emit(f"psrr_{name}_db", rejection)
 
 
 def slope(arguments):
@@ -420,6 +431,10 @@ def main(argv=None):
     sub.add_argument("--cycles", type=int, default=20)
     sub.add_argument("--periods", type=int, default=2)
     sub.add_argument("--ripple", type=float, default=10e-3)
+    sub.add_argument("--high", type=int, default=26, help="first cycle of the record at +0.45 V")
+    sub.add_argument("--low", type=int, default=38, help="first cycle of the record at -0.45 V")
+    sub.add_argument("--held-cycles", type=int, default=10)
+    sub.add_argument("--held-periods", type=int, default=1)
     sub = benches.add_parser("startup")
     sub.add_argument("--ramp-end", type=float, default=1e-6)
     sub.add_argument("--residue-tolerance", type=float, default=0.5e-3)

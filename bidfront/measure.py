@@ -87,15 +87,20 @@ def sndr_db(values, cycles):
     return 10 * np.log10(fit["amplitude"] ** 2 / 2 / noise)
 
 
-def psrr_db(values, cycles, ripple_amplitude, gain):
-    """Input-referred supply rejection from the residue samples."""
+def psrr_fit(values, cycles, ripple_amplitude, gain):
+    """Input-referred supply rejection and the residue's drift over the record."""
     if ripple_amplitude <= 0 or gain <= 0:
         raise MeasureError("ripple amplitude and gain must be positive")
     fit = fit_sine(values, cycles, drift=True)
     referred = fit["amplitude"] / gain
     if referred <= 0:
         raise MeasureError("no ripple found in the residue")
-    return 20 * np.log10(ripple_amplitude / referred)
+    return 20 * np.log10(ripple_amplitude / referred), fit["drift"]
+
+
+def psrr_db(values, cycles, ripple_amplitude, gain):
+    """Input-referred supply rejection from the residue samples."""
+    return psrr_fit(values, cycles, ripple_amplitude, gain)[0]
 
 
 # ==============================================================================

@@ -129,15 +129,42 @@ def test_settling_fails_when_unsettled(tmp_path, monkeypatch):
     assert bench.main(["settling", "--pairs", "5:6", "--check", "6:7,4:5"]) == 1
 
 
-def test_psrr_known_ripple(tmp_path, monkeypatch, capsys):
-    n = np.arange(20)
-    ripple = 4 * 50e-6 * np.sin(2 * np.pi * n / 10 + 0.5)
-    residues = [-0.1] * bench.WARM + list(-0.1 + ripple)
-    cycles = len(residues)
-    write_raw(tmp_path / "bench.raw", stage_record(residues, [4] * cycles, [0.1] * cycles))
+def psrr_case(tmp_path, monkeypatch, high_drift=0.0, cycles=48):
+    """Three held inputs, each with its own input-referred ripple of 50, 100 and 25 uV."""
+    n = np.arange(48)
+    ripple = np.sin(2 * np.pi * n / 10 + 0.5)
+    residues = np.full(48, -0.1)
+    residues[4:24] += 4 * 50e-6 * ripple[4:24]
+    residues[24:36] = 0.3
+    residues[26:36] += 4 * 100e-6 * ripple[26:36] + high_drift * np.arange(10) / 10
+    residues[36:48] = -0.3
+    residues[38:48] += 4 * 25e-6 * ripple[38:48]
+    codes = [4] * 24 + [6] * 12 + [0] * 12
+    inputs = [0.1] * 24 + [0.45] * 12 + [-0.45] * 12
+    write_raw(tmp_path / "bench.raw", stage_record(list(residues[:cycles]), codes[:cycles], inputs[:cycles]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_psrr_known_ripple_at_each_held_input(tmp_path, monkeypatch, capsys):
+    psrr_case(tmp_path, monkeypatch)
     assert bench.main(["psrr"]) == 0
-    assert figures(capsys)["psrr_db"] == pytest.approx(46.0, abs=0.1)
+    result = figures(capsys)
+    assert result["psrr_db"] == pytest.approx(46.02, abs=0.05)
+    assert result["psrr_high_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["psrr_low_db"] == pytest.approx(52.04, abs=0.05)
+    assert result["settle_high_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_psrr_fails_when_a_held_record_drifts(tmp_path, monkeypatch, capsys):
+    psrr_case(tmp_path, monkeypatch, high_drift=0.3e-3)
+    assert bench.main(["psrr"]) == 1
+    assert "over the high record" in capsys.readouterr().err
+
+
+def test_psrr_short_record_fails(tmp_path, monkeypatch, capsys):
+    psrr_case(tmp_path, monkeypatch, cycles=40)
+    assert bench.main(["psrr"]) == 1
+    assert "the bench needs 48" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

@@ -74,6 +74,14 @@ def test_psrr_known_answer_and_gain():
     assert measure.psrr_db(residue, 2, 10e-3, 2.0) == pytest.approx(40.0, abs=0.01)
 
 
+def test_psrr_fit_over_one_period_gives_rejection_and_drift():
+    n = np.arange(10)
+    residue = 0.3 + 4 * 100e-6 * np.cos(2 * np.pi * n / 10 + 1.0) - 50e-6 * n / 10
+    rejection, drift = measure.psrr_fit(residue, 1, 10e-3, 4.0)
+    assert rejection == pytest.approx(40.0, abs=0.01)
+    assert drift == pytest.approx(-50e-6, rel=1e-6)
+
+
 def test_psrr_rejects_bad_arguments():
     with pytest.raises(MeasureError):
         measure.psrr_db(np.zeros(20), 2, 0.0, 4.0)

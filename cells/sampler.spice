@@ -79,17 +79,19 @@ xu16  PLUS  MINUS  cap_cmim  w=1.24u  l=1.24u
 * charge-equivalent delay gains Rtop x (Cth + Cload), about 25 ps for k = 1, 6.
 * The top-plate switches are made wide for that reason.
 * On the extraction each FIN bus carries about 170 fF of wiring beside its
-* 240 fF of Cin, and the boosted gate nets 52 fF (SF) and 68 fF (SM). With a
-* 150 fF SF boost capacitor the flash path lagged the MDAC path by 0.46 ns
-* at tt and 1.46 ns at ss_hot, so the SF boost capacitor is 390 fF, and the
-* stronger SF gate drive makes up for the bus load within 0.1 ns at every
-* corner.
+* 240 fF of Cin, and the boosted gate nets 57 fF (SF) and 67 fF (SM). Both
+* boost capacitors are large against their gate nets, so that each boosted
+* VGS stays near VDD over the input swing and neither path's delay follows
+* the input, which at ss_cold would put a third harmonic into the held
+* charge. The bus load, which the W/L ratio does not see, leaves the flash
+* path 0.17 ns behind the MDAC path at tt and 0.29 ns at ss_cold, about 4 mV
+* of aperture at the tone's 13.7 mV/ns.
 
 * ------------------------------------------------------------------------------
 * SM bootstraps and MDAC switches
 * ------------------------------------------------------------------------------
-xboost_smp  INP  gate_smp  PHI1  PHI1B  VDD  VSS  sampler_boost  side=12.6u  wpass=2u  wdis=1u   $ 240 fF against 68 fF of extracted gate net
-xboost_smn  INN  gate_smn  PHI1  PHI1B  VDD  VSS  sampler_boost  side=12.6u  wpass=2u  wdis=1u   $ as SM+
+xboost_smp  INP  gate_smp  PHI1  PHI1B  VDD  VSS  sampler_boost  side=20u    wpass=2u  wdis=1u   $ 600 fF against 67 fF of extracted gate net
+xboost_smn  INN  gate_smn  PHI1  PHI1B  VDD  VSS  sampler_boost  side=20u    wpass=2u  wdis=1u   $ as SM+
 
 xsmp1  INP  gate_smp  BP1  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=5   $ quarter of SM, one Cu
 xsmp2  INP  gate_smp  BP2  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=5   $ quarter of SM, one Cu
@@ -103,8 +105,8 @@ xsmn4  INN  gate_smn  BN4  VSS  sg13_lv_nmos  w=1.5u  l=0.13u  ng=5   $ quarter 
 * ------------------------------------------------------------------------------
 * SF bootstraps and flash switches
 * ------------------------------------------------------------------------------
-xboost_sfp  INP  gate_sfp  PHI1  PHI1B  VDD  VSS  sampler_boost  side=16u    wpass=1u  wdis=1u   $ 390 fF against 52 fF of extracted gate net
-xboost_sfn  INN  gate_sfn  PHI1  PHI1B  VDD  VSS  sampler_boost  side=16u    wpass=1u  wdis=1u   $ as SF+
+xboost_sfp  INP  gate_sfp  PHI1  PHI1B  VDD  VSS  sampler_boost  side=24u    wpass=1u  wdis=1u   $ 870 fF against 57 fF of extracted gate net
+xboost_sfn  INN  gate_sfn  PHI1  PHI1B  VDD  VSS  sampler_boost  side=24u    wpass=1u  wdis=1u   $ as SF+
 
 xsfp  INP  gate_sfp  FINP  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8   $ (W/L)SM / 2.5
 xsfn  INN  gate_sfn  FINN  VSS  sg13_lv_nmos  w=2.4u  l=0.13u  ng=8   $ (W/L)SM / 2.5

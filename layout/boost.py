@@ -14,8 +14,8 @@ PDK_ROOT    = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
 
 VARIANTS = {
-    "sm": {"side": 12.6,  "wpass": 2.0,  "wdis": 1.0,  "wclamp": 0.5},
-    "sf": {"side": 16.0,  "wpass": 1.0,  "wdis": 1.0,  "wclamp": 0.5},
+    "sm": {"side": 20.0,  "wpass": 2.0,  "wdis": 1.0,  "wclamp": 0.5},
+    "sf": {"side": 24.0,  "wpass": 1.0,  "wdis": 1.0,  "wclamp": 0.5},
     "tp": {"side": 23.0,  "wpass": 3.0,  "wdis": 3.0,  "wclamp": 1.5},
 }
 

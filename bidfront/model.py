@@ -23,13 +23,17 @@ CAP_AGREEMENT = 0.02            # measured MDAC capacitors against the netlist
 CTH_UNITS     = [5, 3, 1, 1, 3, 5]
 TONE          = 2007
 POINTS        = 4096
+RATE          = 10e6            # conversion rate of the model record, Hz
+AMPLITUDE     = 0.5 * 10 ** (-1 / 20)   # -1 dBFS tone, differential V
 FULL_CODE     = 65535           # 10-bit output with 6 fractional bits
 TOP_CELL      = "cells/bidfront.spice"
 NOMINAL_SEED  = 1               # seed of a run without mismatch
 ERROR_LIMIT   = 10e-3           # OTA input error that still counts as in feedback, V
 
 NAMES = ["vr", "c1", "c2", "c3", "c4", "cp", "gain", "cubic", "tau", "window", "noise",
-         "trip1", "trip2", "trip3", "trip4", "trip5", "trip6", "delay_mdac", "delay_flash", "offset"]
+         "trip1", "trip2", "trip3", "trip4", "trip5", "trip6",
+         "delay_mdac0", "delay_mdac1", "delay_mdac2", "delay_flash0", "delay_flash1", "delay_flash2",
+         "offset"]
 
 SOURCES = ["model/bidfront_model.sv", "model/backend_model.sv",
            "rtl/calibration_engine.sv", "verify/model_sine_tb.sv"]
@@ -258,10 +262,14 @@ def ota_curve_deck():
     lines, replaced = [], 0
     for line in network.splitlines():
         words = line.split()
+
+        # The moved DC paths are B sources. As E sources with the same
+        # expression the operating point failed at ss_cold, nominal sample,
+        # through gmin and source stepping.
         if words and words[0] in ("edcp", "edcn"):
             sign = "+" if words[0] == "edcp" else "-"
             node = "dcp" if words[0] == "edcp" else "dcn"
-            line = f"{words[0]}    {node}   0   vol='v(vcmi) {sign} 0.5*(v(outp) - v(outn) - v(target))'"
+            line = f"b{words[0][1:]}    {node}   0   v = v(vcmi) {sign} 0.5*(v(outp) - v(outn) - v(target))"
             replaced += 1
         lines.append(line)
     if replaced != 2:
@@ -639,13 +647,32 @@ def comparators():
 # Drawn flash field
 # ==============================================================================
 
-def drawn_field():
+def drawn_field(shares):
     """Trip shifts, MDAC offset and path delays of the drawn field, V and s."""
     simulate("model_field", deck("model bench, drawn field", deck_body("benches/model_field.sp")))
     try:
-        return field.read(run_directory())
+        return field.read(run_directory(), shares)
     except field.FieldError as error:
         raise ModelError(f"model_field: {error}") from None
+
+
+def held_hd3_dbc(delays, amplitude=AMPLITUDE, tone=TONE, points=POINTS, rate=RATE):
+    """Third harmonic of the MDAC path's held values for the record's tone, dBc.
+
+    The held value is the input less its slope times the path delay
+    tau0 + tau1 v + tau2 v^2, as the stage model samples it.
+    """
+    tau0, tau1, tau2 = (float(value) for value in delays)
+    if math.gcd(tone, points) != 1 or not 0 < 3 * tone % points:
+        raise ModelError(f"tone bin {tone} is not coherent in {points} points")
+    phase = 2 * np.pi * tone * np.arange(points) / points
+    vin = amplitude * np.sin(phase)
+    slope = amplitude * 2 * np.pi * rate * tone / points * np.cos(phase)
+    held = vin - slope * (tau0 + tau1 * vin + tau2 * vin ** 2)
+    spectrum = np.abs(np.fft.rfft(held))
+    third = 3 * tone % points
+    third = min(third, points - third)
+    return 20 * np.log10(spectrum[third] / spectrum[tone])
 
 
 # ==============================================================================
@@ -710,26 +737,27 @@ def corrected(codes, backend, ones, weights):
     return codes / 64
 
 
-def sine_record(parameters_path, seed):
+def sine_record(parameters_path, seed, noise=True):
     """Calibration and the 4,096-point sine in Icarus; codes and engine figures."""
     directory = run_directory()
+    name = "model_sine" if noise else "model_sine_noiseless"
     sources = [str(ROOT / source) for source in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "model_sine.vvp"] + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{name}.vvp"] + sources,
                               cwd=directory, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", "model_sine.vvp", f"+params={parameters_path}",
-                             f"+seed={seed}", "+noise=1"],
+    result = subprocess.run(["vvp", "-n", f"{name}.vvp", f"+params={parameters_path}",
+                             f"+seed={seed}", f"+noise={int(noise)}", f"+record={name}.txt"],
                             cwd=directory, capture_output=True, text=True)
-    (directory / "model_sine.log").write_text(result.stdout + result.stderr)
+    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelError(f"vvp exited with {result.returncode}, see {directory / 'model_sine.log'}")
+        raise ModelError(f"vvp exited with {result.returncode}, see {directory / f'{name}.log'}")
     names = ["calibration_cycles", "record_points", "invalid_codes"] + [f"weight{i}" for i in range(6)]
     figures = printed(result.stdout, names, "model_sine_tb")
     if figures["invalid_codes"] != 0 or figures["record_points"] != POINTS:
         raise ModelError(f"model_sine_tb: {figures['invalid_codes']:.0f} invalid codes "
                          f"in {figures['record_points']:.0f} recorded")
-    codes, backend, ones = read_record(directory / "codes.txt")
+    codes, backend, ones = read_record(directory / f"{name}.txt")
     output = corrected(codes, backend, ones, [figures[f"weight{i}"] for i in range(6)])
     return output, figures
 
@@ -774,7 +802,11 @@ def parameters():
     gain, cubic = ota_curve()
     caps = capacitors()
     trips, offsets, window = comparators()
-    drawn = drawn_field()
+    try:
+        shares = bench.plate_shares(environment("SIGNOFF_NETLIST"))
+    except bench.BenchError as error:
+        raise ModelError(str(error)) from None
+    drawn = drawn_field(shares)
 
     # noise, an estimate from .noise and the sampled kT/C
     sampled = caps["c1"] + caps["c2"] + caps["c3"] + caps["c4"]
@@ -783,8 +815,9 @@ def parameters():
 
     values = {"vr": vr, "gain": gain, "cubic": cubic, "window": window, "noise": noise,
               "tau": 1 / (2 * math.pi * loop["fcross_hz"]),
-              "delay_mdac": drawn["delay_mdac"], "delay_flash": drawn["delay_flash"],
               "offset": mdac_offset(drawn["offset"], caps, vr)}
+    values.update({f"delay_{path}{order}": drawn[f"delay_{path}{order}"]
+                   for path in ("mdac", "flash") for order in range(3)})
     values.update({name: caps[name] for name in ("c1", "c2", "c3", "c4", "cp")})
     for k in range(1, 7):
         values[f"trip{k}"] = trips[k - 1] + drawn[f"shift{k}"]
@@ -795,7 +828,7 @@ def parameters():
     read_parameters(parameters)
     return {"path": parameters, "values": values, "seed": seed, "caps": caps, "loop": loop,
             "ktc": ktc, "noise": noise, "offsets": offsets, "drawn": drawn, "window": window,
-            "gain": gain, "cubic": cubic, "vr": vr}
+            "gain": gain, "cubic": cubic, "vr": vr, "shares": shares}
 
 
 def run():
@@ -827,8 +860,16 @@ def run():
     emit("offset_mv", worst_offset(offsets) * 1e3)
     emit("field_zero_mv", drawn["offset"] * 1e3)
     emit("mdac_offset_mv", values["offset"] * 1e3)
-    emit("delay_mdac_ps", drawn["delay_mdac"] * 1e12)
-    emit("delay_flash_ps", drawn["delay_flash"] * 1e12)
+    for plate in ("tmp", "tmn"):
+        emit(f"share_{plate}", found["shares"][plate])
+    for path in ("mdac", "flash"):
+        for name in ("low", "middle", "high"):
+            emit(f"delay_{path}_{name}_ps", drawn[f"delay_{path}_{name}"] * 1e12)
+        emit(f"delay_{path}0_ps", drawn[f"delay_{path}0"] * 1e12)
+        emit(f"delay_{path}1_ps_per_v", drawn[f"delay_{path}1"] * 1e12)
+        emit(f"delay_{path}2_ps_per_v2", drawn[f"delay_{path}2"] * 1e12)
+    emit("delay_mdac_residue_ps", drawn["delay_mdac_residue"] * 1e12)
+    emit("held_hd3_dbc", held_hd3_dbc([drawn[f"delay_mdac{order}"] for order in range(3)]))
 
     # calibration and sine record
     output, figures = sine_record(parameters_path, seed)
@@ -837,6 +878,10 @@ def run():
         emit(f"weight{i + 1}_lsb", figures[f"weight{i}"] / 64)
     emit("signal_dbfs", signal_dbfs(output, TONE))
     emit("sndr_db", sndr_db(output, TONE))
+
+    # same record with the model's noise off, beside the transistors' tone
+    noiseless, _ = sine_record(parameters_path, seed, noise=False)
+    emit("sndr_noiseless_db", sndr_db(noiseless, TONE))
     for name, seconds in DECK_CPU.items():
         emit(f"cpu_{name}_s", seconds)
     emit("cpu_s", cpu_seconds())

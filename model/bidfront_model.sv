@@ -19,7 +19,9 @@ module bidfront_model (
   real vr, c1, c2, c3, c4, cp;
   real gain, cubic, tau, window, noise;
   real trip [1:6];
-  real delay_mdac, delay_flash, offset;
+  real delay_mdac [0:2];
+  real delay_flash [0:2];
+  real offset;
 
   integer seed;
   integer noise_on;
@@ -43,26 +45,30 @@ module bidfront_model (
       if (count > 0 && line.substr(0, 0) != "#" && $sscanf(line, "%s %f", name, value) == 2) begin
         found = found + 1;
         case (name)
-          "vr":          vr          = value;
-          "c1":          c1          = value;
-          "c2":          c2          = value;
-          "c3":          c3          = value;
-          "c4":          c4          = value;
-          "cp":          cp          = value;
-          "gain":        gain        = value;
-          "cubic":       cubic       = value;
-          "tau":         tau         = value;
-          "window":      window      = value;
-          "noise":       noise       = value;
-          "trip1":       trip[1]     = value;
-          "trip2":       trip[2]     = value;
-          "trip3":       trip[3]     = value;
-          "trip4":       trip[4]     = value;
-          "trip5":       trip[5]     = value;
-          "trip6":       trip[6]     = value;
-          "delay_mdac":  delay_mdac  = value;
-          "delay_flash": delay_flash = value;
-          "offset":      offset      = value;
+          "vr":           vr             = value;
+          "c1":           c1             = value;
+          "c2":           c2             = value;
+          "c3":           c3             = value;
+          "c4":           c4             = value;
+          "cp":           cp             = value;
+          "gain":         gain           = value;
+          "cubic":        cubic          = value;
+          "tau":          tau            = value;
+          "window":       window         = value;
+          "noise":        noise          = value;
+          "trip1":        trip[1]        = value;
+          "trip2":        trip[2]        = value;
+          "trip3":        trip[3]        = value;
+          "trip4":        trip[4]        = value;
+          "trip5":        trip[5]        = value;
+          "trip6":        trip[6]        = value;
+          "delay_mdac0":  delay_mdac[0]  = value;
+          "delay_mdac1":  delay_mdac[1]  = value;
+          "delay_mdac2":  delay_mdac[2]  = value;
+          "delay_flash0": delay_flash[0] = value;
+          "delay_flash1": delay_flash[1] = value;
+          "delay_flash2": delay_flash[2] = value;
+          "offset":       offset         = value;
           default: begin
             $display("bidfront_model: unknown parameter %0s in %s", name, path);
             $fatal(1);
@@ -71,8 +77,8 @@ module bidfront_model (
       end
     end
     $fclose(file);
-    if (found != 20) begin
-      $display("bidfront_model: %0d of 20 parameters in %s", found, path);
+    if (found != 24) begin
+      $display("bidfront_model: %0d of 24 parameters in %s", found, path);
       $fatal(1);
     end
     if (gain <= 0.0 || tau <= 0.0 || c4 <= 0.0) begin
@@ -111,6 +117,11 @@ module bidfront_model (
     return v;
   endfunction
 
+  // Path delay tau0 + tau1 v + tau2 v^2 at the path's input v
+  function automatic real delay(input real tau0, input real tau1, input real tau2, input real v);
+    return tau0 + tau1 * v + tau2 * v * v;
+  endfunction
+
   // Standard normal draw from the seeded generator
   function automatic real normal();
     integer draw;
@@ -126,9 +137,9 @@ module bidfront_model (
     logic [5:0] flash, code;
     integer     d1, d2, d3, k;
 
-    // two paths with their own delay, the MDAC with its offset
-    vm = vin - slope * delay_mdac + offset;
-    vf = vin - slope * delay_flash;
+    // two paths with their own input-dependent delay, the MDAC with its offset
+    vm = vin - slope * delay(delay_mdac[0], delay_mdac[1], delay_mdac[2], vin) + offset;
+    vf = vin - slope * delay(delay_flash[0], delay_flash[1], delay_flash[2], vin);
     n  = (noise_on != 0) ? noise * normal() : 0.0;
 
     // six comparators

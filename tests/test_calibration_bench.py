@@ -18,7 +18,8 @@ IDEAL = {
     "cp": "0", "gain": "1e12", "cubic": "0", "tau": "1e-12", "window": "48e-9",
     "noise": "0", "trip1": "-0.3125", "trip2": "-0.1875", "trip3": "-0.0625",
     "trip4": "0.0625", "trip5": "0.1875", "trip6": "0.3125",
-    "delay_mdac": "0", "delay_flash": "0", "offset": "0",
+    "delay_mdac0": "0", "delay_mdac1": "0", "delay_mdac2": "0",
+    "delay_flash0": "0", "delay_flash1": "0", "delay_flash2": "0", "offset": "0",
 }
 
 

@@ -304,6 +304,9 @@ def test_gain_curve_deck_moves_the_dc_paths(monkeypatch):
     assert text.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "v(outp) - v(outn) - v(target)" in text
     assert text.count("v(target)") == 2
+    assert "\nbdcp    dcp   0   v = v(vcmi) + 0.5*(" in text
+    assert "\nbdcn    dcn   0   v = v(vcmi) - 0.5*(" in text
+    assert "\nedcp" not in text and "\nedcn" not in text
     assert "cells/bidfront.spice" not in text
     assert ".subckt backend" in text
     assert text.count("\n.end\n") == 1
@@ -338,6 +341,43 @@ def test_ideal_stage_records_an_ideal_ten_bit_sine(tmp_path, monkeypatch):
     assert model.sndr_db(output, model.TONE) == pytest.approx(60.96, abs=0.25)
     assert model.signal_dbfs(output, model.TONE) == pytest.approx(-1.0, abs=0.02)
     assert np.all(output == np.round(output))
+
+
+def test_sampling_delay_curvature_gives_the_third_harmonic(tmp_path, monkeypatch):
+    # tau2 = 4 / (A^2 w) x 10^(-50/20) gives a held-value HD3 of -50 dBc,
+    # which the noiseless record shows beside the ideal 61 dB of quantization.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    omega = 2 * np.pi * model.RATE * model.TONE / model.POINTS
+    tau2 = 4 / (AMPLITUDE ** 2 * omega) * 10 ** (-50 / 20)
+    values = {name: 0.0 for name in model.NAMES}
+    values.update(vr=0.5, c1=150e-15, c2=150e-15, c3=150e-15, c4=150e-15, gain=1e12,
+                  tau=1e-12, window=48e-9, noise=1e-3, delay_mdac0=300e-12, delay_mdac2=tau2,
+                  delay_flash0=300e-12, delay_flash2=tau2)
+    values.update({f"trip{k}": threshold for k, threshold in enumerate(model.THRESHOLDS, 1)})
+    model.write_parameters(tmp_path / "curved.params", values)
+    assert model.held_hd3_dbc([300e-12, 0.0, tau2]) == pytest.approx(-50.0, abs=0.05)
+    output, _ = model.sine_record(tmp_path / "curved.params", 1, noise=False)
+    assert model.sndr_db(output, model.TONE) == pytest.approx(-10 * np.log10(1e-5 + 10 ** -6.1), abs=0.5)
+    assert (tmp_path / "model_sine_noiseless.txt").is_file()
+    assert not (tmp_path / "model_sine.txt").exists()
+
+    # the 1 mV of noise sets the noisy record far lower
+    noisy, _ = model.sine_record(tmp_path / "curved.params", 1)
+    assert model.sndr_db(noisy, model.TONE) < 48
+
+
+def test_held_third_harmonic_follows_tau2_alone():
+    omega = 2 * np.pi * model.RATE * model.TONE / model.POINTS
+    tau2 = 1.3e-9
+    expected = 20 * np.log10(tau2 * AMPLITUDE ** 2 * omega / 4)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, tau2]) == pytest.approx(expected, abs=0.05)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, 2 * tau2]) == pytest.approx(expected + 6.02, abs=0.05)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, -tau2]) == pytest.approx(expected, abs=0.05)
+
+    # a linear delay makes the second harmonic only
+    assert model.held_hd3_dbc([0.4e-9, 200e-12, 0.0]) < -150
+    with pytest.raises(ModelError):
+        model.held_hd3_dbc([0.0, 0.0, tau2], tone=2048)
 
 
 def test_sine_record_fails_when_the_model_refuses_its_parameters(tmp_path, monkeypatch):

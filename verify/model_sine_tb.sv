@@ -139,10 +139,11 @@ module model_sine_tb;
   // ---------------------------------------------------------------------------
   // The code of the sample of cycle m is registered by the engine at the
   // rise of cycle m + LATENCY + 1, so it is read at the fall of that cycle.
-  int failures = 0;
-  int cycles   = 0;
-  int written  = 0;
-  int record;
+  int    failures = 0;
+  int    cycles   = 0;
+  int    written  = 0;
+  int    record;
+  string record_name;
 
   initial begin
     #20 rst_n = 1'b0;
@@ -172,9 +173,10 @@ module model_sine_tb;
     first      = cycle + 1;
     converting = 1'b1;
 
-    record = $fopen("codes.txt", "w");
+    if (!$value$plusargs("record=%s", record_name)) record_name = "codes.txt";
+    record = $fopen(record_name, "w");
     if (record == 0) begin
-      $display("model_sine_tb: cannot write codes.txt");
+      $display("model_sine_tb: cannot write %0s", record_name);
       $fatal(1);
     end
     while (written < POINTS) begin

@@ -231,10 +231,18 @@ def ota_loop():
 
     # printed before the noise analysis leaves the plot that holds it
     lines.insert(found[0] + 1, 'echo "fcross_hz = $&fcross"')
+
+    # operating point kept for the gain curve's start
+    found = [n for n, line in enumerate(lines) if line.strip() == "op"]
+    if len(found) != 1:
+        raise ModelError("benches/ota.sp: no single operating point")
+    lines.insert(found[0] + 1, f"print all > {OPERATING_POINT}")
     body = "\n".join(lines)
     output = simulate("ota_loop", deck("model bench, OTA loop and noise", body))
     return printed(output, ["dc_gain_db", "phase_margin_deg", "fcross_hz", "noise_uv_rms"], "ota_loop")
 
+
+OPERATING_POINT = "ota_op.txt"
 
 GAIN_CURVE = """
 * The DC paths of the summing nodes pull the output difference to the
@@ -244,36 +252,67 @@ vtarget target 0 0
 
 * The input error is about 0.2 mV at 0.5 V of output, no more than reltol
 * 3e-4 allows at the 0.7 V summing nodes, so the sweep runs far tighter.
+* Each half starts at 0 V from the ota bench's own operating point, given
+* as node sets, because a start from nothing failed through gmin and source
+* stepping at ss_cold (nominal sample with E sources, seed 2 with B sources).
 .control
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
-dc vtarget -0.5 0.5 0.025
-let vout = v(outp) - v(outn)
-let error = v(gn) - v(gp)
 set wr_singlescale
 set wr_vecnames
-wrdata gain_curve.txt vout error
+dc vtarget 0 0.5 0.025
+let vout = v(outp) - v(outn)
+let error = v(gn) - v(gp)
+wrdata gain_curve_up.txt vout error
+dc vtarget 0 -0.5 -0.025
+let vout = v(outp) - v(outn)
+let error = v(gn) - v(gp)
+wrdata gain_curve_down.txt vout error
 .endc
 """
 
 
-def ota_curve_deck():
+def operating_point(path):
+    """Node voltages that an ngspice 'print all' wrote after an op, V."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no operating point")
+    nodes = {}
+    for raw in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", raw)
+        if not match:
+            if raw.strip():
+                raise ModelError(f"{path}: not a 'name = value' line: {raw.strip()!r}")
+            continue
+        name, value = match.groups()
+
+        # branch currents, and the inner nodes that ngspice adds for an E
+        # source with an expression, are no nets of the deck
+        if "#" in name or re.search(r"_int\d*$", name):
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: {name} is not a number: {value!r}") from None
+    if not nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise ModelError(f"{path}: no node voltages, or one that is not finite")
+    return nodes
+
+
+def ota_curve_deck(nodes):
     """The ota bench's amplify network with its output pulled over +-0.5 V."""
     network = deck_body("benches/ota.sp").split("\n.control")[0]
     lines, replaced = [], 0
     for line in network.splitlines():
         words = line.split()
-
-        # The moved DC paths are B sources. As E sources with the same
-        # expression the operating point failed at ss_cold, nominal sample,
-        # through gmin and source stepping.
         if words and words[0] in ("edcp", "edcn"):
             sign = "+" if words[0] == "edcp" else "-"
             node = "dcp" if words[0] == "edcp" else "dcn"
-            line = f"b{words[0][1:]}    {node}   0   v = v(vcmi) {sign} 0.5*(v(outp) - v(outn) - v(target))"
+            line = f"{words[0]}    {node}   0   vol='v(vcmi) {sign} 0.5*(v(outp) - v(outn) - v(target))'"
             replaced += 1
         lines.append(line)
     if replaced != 2:
         raise ModelError("benches/ota.sp: the DC paths edcp and edcn of the summing nodes are not found")
+    lines += [f".nodeset v({name})={value:.10g}" for name, value in nodes.items()]
     return deck("model bench, OTA gain curve", "\n".join(lines) + GAIN_CURVE)
 
 
@@ -293,16 +332,27 @@ def fit_gain_curve(vout, error):
     return 1.0 / linear, cubic_term / linear
 
 
-def ota_curve():
-    simulate("ota_curve", ota_curve_deck())
-    path = run_directory() / "gain_curve.txt"
+def gain_curve_half(path):
+    """Output and input error of one half of the gain curve sweep, V."""
     try:
-        table = np.loadtxt(path, skiprows=1)
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise ModelError(f"gain curve: {path} not read: {error}") from None
-    if table.ndim != 2 or table.shape[1] < 3:
+    if table.shape[0] < 2 or table.shape[1] < 3:
         raise ModelError(f"gain curve: {path} holds no vout and error columns")
-    return fit_gain_curve(table[:, 1], table[:, 2])
+    return table[:, 1], table[:, 2]
+
+
+def ota_curve():
+    directory = run_directory()
+    simulate("ota_curve", ota_curve_deck(operating_point(directory / OPERATING_POINT)))
+    up = gain_curve_half(directory / "gain_curve_up.txt")
+    down = gain_curve_half(directory / "gain_curve_down.txt")
+
+    # both halves start at 0 V, which is taken once
+    vout = np.concatenate([down[0][:0:-1], up[0]])
+    error = np.concatenate([down[1][:0:-1], up[1]])
+    return fit_gain_curve(vout, error)
 
 
 # ==============================================================================

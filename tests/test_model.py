@@ -300,16 +300,58 @@ def test_trip_reading_refuses_a_short_or_garbled_file(tmp_path, monkeypatch):
 def test_gain_curve_deck_moves_the_dc_paths(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    text = model.ota_curve_deck()
+    text = model.ota_curve_deck({"outp": 0.6, "xota.mid": 0.7215})
     assert text.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "v(outp) - v(outn) - v(target)" in text
     assert text.count("v(target)") == 2
-    assert "\nbdcp    dcp   0   v = v(vcmi) + 0.5*(" in text
-    assert "\nbdcn    dcn   0   v = v(vcmi) - 0.5*(" in text
-    assert "\nedcp" not in text and "\nedcn" not in text
+    assert "\n.nodeset v(outp)=0.6\n.nodeset v(xota.mid)=0.7215\n" in text
+    assert text.index(".nodeset") < text.index(".control")
+
+    # each half of the sweep starts at 0 V, where the node sets hold
+    assert "dc vtarget 0 0.5 0.025" in text and "dc vtarget 0 -0.5 -0.025" in text
     assert "cells/bidfront.spice" not in text
     assert ".subckt backend" in text
     assert text.count("\n.end\n") == 1
+
+
+def test_operating_point_keeps_node_voltages_alone(tmp_path):
+    path = tmp_path / "ota_op.txt"
+    path.write_text("bedcp#branch = -7.47e-13\nedcp_int1 = 7.47e-01\ngp = 6.8022e-01\n"
+                    "xota.mid = 7.2150000000e-01\n\nvdda#branch = -1.2e-04\n")
+    assert model.operating_point(path) == {"gp": 0.68022, "xota.mid": 0.7215}
+
+
+def test_operating_point_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ModelError, match="no operating point"):
+        model.operating_point(tmp_path / "ota_op.txt")
+    path = tmp_path / "ota_op.txt"
+    path.write_text("gp = 6.8e-01\nxota.mid 7.2e-01\n")
+    with pytest.raises(ModelError, match="not a 'name = value' line"):
+        model.operating_point(path)
+    path.write_text("gp = nan\n")
+    with pytest.raises(ModelError):
+        model.operating_point(path)
+    path.write_text("vdda#branch = -1.2e-04\n")
+    with pytest.raises(ModelError, match="no node voltages"):
+        model.operating_point(path)
+
+
+def test_gain_curve_halves_are_read_once_at_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model, "simulate", lambda name, text: "")
+    (tmp_path / "ota_op.txt").write_text("gp = 0.68\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    gain, cubic = 2600.0, 0.15
+    for name, sign in (("up", 1), ("down", -1)):
+        vout = sign * np.arange(0, 21) * 0.025
+        error = vout / gain * (1 + cubic * vout ** 2)
+        rows = ["v-sweep vout error"] + [f"{v:.6e} {v:.10e} {e:.10e}" for v, e in zip(vout, error)]
+        (tmp_path / f"gain_curve_{name}.txt").write_text("\n".join(rows) + "\n")
+    assert model.ota_curve() == pytest.approx((gain, cubic), rel=1e-6)
+    (tmp_path / "gain_curve_down.txt").write_text("v-sweep vout error\n")
+    with pytest.raises(ModelError, match="gain curve"):
+        model.ota_curve()
 
 
 def test_printed_figures():

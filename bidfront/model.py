@@ -335,7 +335,8 @@ def fit_gain_curve(vout, error):
 def gain_curve_half(path):
     """Output and input error of one half of the gain curve sweep, V."""
     try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        lines = Path(path).read_text().splitlines()[1:]
+        table = np.loadtxt(lines, ndmin=2) if len(lines) >= 2 else np.empty((0, 0))
     except (OSError, ValueError) as error:
         raise ModelError(f"gain curve: {path} not read: {error}") from None
     if table.shape[0] < 2 or table.shape[1] < 3:

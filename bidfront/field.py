@@ -9,13 +9,13 @@ import numpy as np
 
 from bidfront.measure import THRESHOLDS
 
-RESULT   = "field.csv"
-HELD     = (-0.1, 0.1)           # inputs of cycles 1 and 2, V
-CYCLES   = 6                     # warm-up, two held levels, three ramps
-COLUMNS  = (["cycle", "sample_ns", "source_v", "early_v", "mdac_v",
-             "bottomp_v", "topp_v", "bottomn_v", "topn_v"]
-            + [f"flash{k}_v" for k in range(1, 7)])
-MIN_SLOPE = 1e6                  # a ramp cycle's input rises at least this fast, V/s
+RESULT    = "field.csv"
+HELD      = (-0.1, 0.1)          # inputs of cycles 1 and 2, V
+CYCLES    = 6                    # warm-up, two held levels, three ramps
+MIN_SLOPE = 1e6                  # least input slope of a ramp cycle, V/s
+COLUMNS   = (["cycle", "sample_ns", "source_v", "early_v", "mdac_v",
+              "bottomp_v", "topp_v", "bottomn_v", "topn_v"]
+             + [f"flash{k}_v" for k in range(1, 7)])
 
 # Ramp cycles: name, nominal crossing and the two comparators nearest it
 RAMPS = {3: ("middle", 0.0,  (3, 4)),

@@ -792,13 +792,14 @@ def sine_record(parameters_path, seed, noise=True):
     """Calibration and the 4,096-point sine in Icarus; codes and engine figures."""
     directory = run_directory()
     name = "model_sine" if noise else "model_sine_noiseless"
+    record = "codes.txt" if noise else "codes_noiseless.txt"
     sources = [str(ROOT / source) for source in SOURCES]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{name}.vvp"] + sources,
                               cwd=directory, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", f"{name}.vvp", f"+params={parameters_path}",
-                             f"+seed={seed}", f"+noise={int(noise)}", f"+record={name}.txt"],
+                             f"+seed={seed}", f"+noise={int(noise)}", f"+record={record}"],
                             cwd=directory, capture_output=True, text=True)
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
@@ -808,7 +809,7 @@ def sine_record(parameters_path, seed, noise=True):
     if figures["invalid_codes"] != 0 or figures["record_points"] != POINTS:
         raise ModelError(f"model_sine_tb: {figures['invalid_codes']:.0f} invalid codes "
                          f"in {figures['record_points']:.0f} recorded")
-    codes, backend, ones = read_record(directory / f"{name}.txt")
+    codes, backend, ones = read_record(directory / record)
     output = corrected(codes, backend, ones, [figures[f"weight{i}"] for i in range(6)])
     return output, figures
 

@@ -400,12 +400,13 @@ def test_sampling_delay_curvature_gives_the_third_harmonic(tmp_path, monkeypatch
     assert model.held_hd3_dbc([300e-12, 0.0, tau2]) == pytest.approx(-50.0, abs=0.05)
     output, _ = model.sine_record(tmp_path / "curved.params", 1, noise=False)
     assert model.sndr_db(output, model.TONE) == pytest.approx(-10 * np.log10(1e-5 + 10 ** -6.1), abs=0.5)
-    assert (tmp_path / "model_sine_noiseless.txt").is_file()
-    assert not (tmp_path / "model_sine.txt").exists()
+    assert (tmp_path / "codes_noiseless.txt").is_file()
+    assert not (tmp_path / "codes.txt").exists()
 
     # the 1 mV of noise sets the noisy record far lower
     noisy, _ = model.sine_record(tmp_path / "curved.params", 1)
     assert model.sndr_db(noisy, model.TONE) < 48
+    assert (tmp_path / "codes.txt").is_file()
 
 
 def test_held_third_harmonic_follows_tau2_alone():

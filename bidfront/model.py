@@ -23,13 +23,17 @@ CAP_AGREEMENT = 0.02            # measured MDAC capacitors against the netlist
 CTH_UNITS     = [5, 3, 1, 1, 3, 5]
 TONE          = 2007
 POINTS        = 4096
+RATE          = 10e6            # conversion rate of the model record, Hz
+AMPLITUDE     = 0.5 * 10 ** (-1 / 20)   # -1 dBFS tone, differential V
 FULL_CODE     = 65535           # 10-bit output with 6 fractional bits
 TOP_CELL      = "cells/bidfront.spice"
 NOMINAL_SEED  = 1               # seed of a run without mismatch
 ERROR_LIMIT   = 10e-3           # OTA input error that still counts as in feedback, V
 
 NAMES = ["vr", "c1", "c2", "c3", "c4", "cp", "gain", "cubic", "tau", "window", "noise",
-         "trip1", "trip2", "trip3", "trip4", "trip5", "trip6", "delay_mdac", "delay_flash", "offset"]
+         "trip1", "trip2", "trip3", "trip4", "trip5", "trip6",
+         "delay_mdac0", "delay_mdac1", "delay_mdac2", "delay_flash0", "delay_flash1", "delay_flash2",
+         "offset"]
 
 SOURCES = ["model/bidfront_model.sv", "model/backend_model.sv",
            "rtl/calibration_engine.sv", "verify/model_sine_tb.sv"]
@@ -227,10 +231,18 @@ def ota_loop():
 
     # printed before the noise analysis leaves the plot that holds it
     lines.insert(found[0] + 1, 'echo "fcross_hz = $&fcross"')
+
+    # operating point kept for the gain curve's start
+    found = [n for n, line in enumerate(lines) if line.strip() == "op"]
+    if len(found) != 1:
+        raise ModelError("benches/ota.sp: no single operating point")
+    lines.insert(found[0] + 1, f"print all > {OPERATING_POINT}")
     body = "\n".join(lines)
     output = simulate("ota_loop", deck("model bench, OTA loop and noise", body))
     return printed(output, ["dc_gain_db", "phase_margin_deg", "fcross_hz", "noise_uv_rms"], "ota_loop")
 
+
+OPERATING_POINT = "ota_op.txt"
 
 GAIN_CURVE = """
 * The DC paths of the summing nodes pull the output difference to the
@@ -240,19 +252,53 @@ vtarget target 0 0
 
 * The input error is about 0.2 mV at 0.5 V of output, no more than reltol
 * 3e-4 allows at the 0.7 V summing nodes, so the sweep runs far tighter.
+* Each half starts at 0 V from the ota bench's own operating point, given
+* as node sets, because a start from nothing failed through gmin and source
+* stepping at ss_cold (nominal sample with E sources, seed 2 with B sources).
 .control
 option reltol=1e-6 vntol=1e-9 abstol=1e-15
-dc vtarget -0.5 0.5 0.025
-let vout = v(outp) - v(outn)
-let error = v(gn) - v(gp)
 set wr_singlescale
 set wr_vecnames
-wrdata gain_curve.txt vout error
+dc vtarget 0 0.5 0.025
+let vout = v(outp) - v(outn)
+let error = v(gn) - v(gp)
+wrdata gain_curve_up.txt vout error
+dc vtarget 0 -0.5 -0.025
+let vout = v(outp) - v(outn)
+let error = v(gn) - v(gp)
+wrdata gain_curve_down.txt vout error
 .endc
 """
 
 
-def ota_curve_deck():
+def operating_point(path):
+    """Node voltages that an ngspice 'print all' wrote after an op, V."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no operating point")
+    nodes = {}
+    for raw in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", raw)
+        if not match:
+            if raw.strip():
+                raise ModelError(f"{path}: not a 'name = value' line: {raw.strip()!r}")
+            continue
+        name, value = match.groups()
+
+        # branch currents, and the inner nodes that ngspice adds for an E
+        # source with an expression, are no nets of the deck
+        if "#" in name or re.search(r"_int\d*$", name):
+            continue
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: {name} is not a number: {value!r}") from None
+    if not nodes or not all(math.isfinite(value) for value in nodes.values()):
+        raise ModelError(f"{path}: no node voltages, or one that is not finite")
+    return nodes
+
+
+def ota_curve_deck(nodes):
     """The ota bench's amplify network with its output pulled over +-0.5 V."""
     network = deck_body("benches/ota.sp").split("\n.control")[0]
     lines, replaced = [], 0
@@ -266,6 +312,7 @@ def ota_curve_deck():
         lines.append(line)
     if replaced != 2:
         raise ModelError("benches/ota.sp: the DC paths edcp and edcn of the summing nodes are not found")
+    lines += [f".nodeset v({name})={value:.10g}" for name, value in nodes.items()]
     return deck("model bench, OTA gain curve", "\n".join(lines) + GAIN_CURVE)
 
 
@@ -285,16 +332,28 @@ def fit_gain_curve(vout, error):
     return 1.0 / linear, cubic_term / linear
 
 
-def ota_curve():
-    simulate("ota_curve", ota_curve_deck())
-    path = run_directory() / "gain_curve.txt"
+def gain_curve_half(path):
+    """Output and input error of one half of the gain curve sweep, V."""
     try:
-        table = np.loadtxt(path, skiprows=1)
+        lines = Path(path).read_text().splitlines()[1:]
+        table = np.loadtxt(lines, ndmin=2) if len(lines) >= 2 else np.empty((0, 0))
     except (OSError, ValueError) as error:
         raise ModelError(f"gain curve: {path} not read: {error}") from None
-    if table.ndim != 2 or table.shape[1] < 3:
+    if table.shape[0] < 2 or table.shape[1] < 3:
         raise ModelError(f"gain curve: {path} holds no vout and error columns")
-    return fit_gain_curve(table[:, 1], table[:, 2])
+    return table[:, 1], table[:, 2]
+
+
+def ota_curve():
+    directory = run_directory()
+    simulate("ota_curve", ota_curve_deck(operating_point(directory / OPERATING_POINT)))
+    up = gain_curve_half(directory / "gain_curve_up.txt")
+    down = gain_curve_half(directory / "gain_curve_down.txt")
+
+    # both halves start at 0 V, which is taken once
+    vout = np.concatenate([down[0][:0:-1], up[0]])
+    error = np.concatenate([down[1][:0:-1], up[1]])
+    return fit_gain_curve(vout, error)
 
 
 # ==============================================================================
@@ -639,13 +698,32 @@ def comparators():
 # Drawn flash field
 # ==============================================================================
 
-def drawn_field():
+def drawn_field(shares):
     """Trip shifts, MDAC offset and path delays of the drawn field, V and s."""
     simulate("model_field", deck("model bench, drawn field", deck_body("benches/model_field.sp")))
     try:
-        return field.read(run_directory())
+        return field.read(run_directory(), shares)
     except field.FieldError as error:
         raise ModelError(f"model_field: {error}") from None
+
+
+def held_hd3_dbc(delays, amplitude=AMPLITUDE, tone=TONE, points=POINTS, rate=RATE):
+    """Third harmonic of the MDAC path's held values for the record's tone, dBc.
+
+    The held value is the input less its slope times the path delay
+    tau0 + tau1 v + tau2 v^2, as the stage model samples it.
+    """
+    tau0, tau1, tau2 = (float(value) for value in delays)
+    if math.gcd(tone, points) != 1 or not 0 < 3 * tone % points:
+        raise ModelError(f"tone bin {tone} is not coherent in {points} points")
+    phase = 2 * np.pi * tone * np.arange(points) / points
+    vin = amplitude * np.sin(phase)
+    slope = amplitude * 2 * np.pi * rate * tone / points * np.cos(phase)
+    held = vin - slope * (tau0 + tau1 * vin + tau2 * vin ** 2)
+    spectrum = np.abs(np.fft.rfft(held))
+    third = 3 * tone % points
+    third = min(third, points - third)
+    return 20 * np.log10(spectrum[third] / spectrum[tone])
 
 
 # ==============================================================================
@@ -710,26 +788,28 @@ def corrected(codes, backend, ones, weights):
     return codes / 64
 
 
-def sine_record(parameters_path, seed):
+def sine_record(parameters_path, seed, noise=True):
     """Calibration and the 4,096-point sine in Icarus; codes and engine figures."""
     directory = run_directory()
+    name = "model_sine" if noise else "model_sine_noiseless"
+    record = "codes.txt" if noise else "codes_noiseless.txt"
     sources = [str(ROOT / source) for source in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "model_sine.vvp"] + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{name}.vvp"] + sources,
                               cwd=directory, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", "model_sine.vvp", f"+params={parameters_path}",
-                             f"+seed={seed}", "+noise=1"],
+    result = subprocess.run(["vvp", "-n", f"{name}.vvp", f"+params={parameters_path}",
+                             f"+seed={seed}", f"+noise={int(noise)}", f"+record={record}"],
                             cwd=directory, capture_output=True, text=True)
-    (directory / "model_sine.log").write_text(result.stdout + result.stderr)
+    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelError(f"vvp exited with {result.returncode}, see {directory / 'model_sine.log'}")
+        raise ModelError(f"vvp exited with {result.returncode}, see {directory / f'{name}.log'}")
     names = ["calibration_cycles", "record_points", "invalid_codes"] + [f"weight{i}" for i in range(6)]
     figures = printed(result.stdout, names, "model_sine_tb")
     if figures["invalid_codes"] != 0 or figures["record_points"] != POINTS:
         raise ModelError(f"model_sine_tb: {figures['invalid_codes']:.0f} invalid codes "
                          f"in {figures['record_points']:.0f} recorded")
-    codes, backend, ones = read_record(directory / "codes.txt")
+    codes, backend, ones = read_record(directory / record)
     output = corrected(codes, backend, ones, [figures[f"weight{i}"] for i in range(6)])
     return output, figures
 
@@ -774,7 +854,11 @@ def parameters():
     gain, cubic = ota_curve()
     caps = capacitors()
     trips, offsets, window = comparators()
-    drawn = drawn_field()
+    try:
+        shares = bench.plate_shares(environment("SIGNOFF_NETLIST"))
+    except bench.BenchError as error:
+        raise ModelError(str(error)) from None
+    drawn = drawn_field(shares)
 
     # noise, an estimate from .noise and the sampled kT/C
     sampled = caps["c1"] + caps["c2"] + caps["c3"] + caps["c4"]
@@ -783,8 +867,9 @@ def parameters():
 
     values = {"vr": vr, "gain": gain, "cubic": cubic, "window": window, "noise": noise,
               "tau": 1 / (2 * math.pi * loop["fcross_hz"]),
-              "delay_mdac": drawn["delay_mdac"], "delay_flash": drawn["delay_flash"],
               "offset": mdac_offset(drawn["offset"], caps, vr)}
+    values.update({f"delay_{path}{order}": drawn[f"delay_{path}{order}"]
+                   for path in ("mdac", "flash") for order in range(3)})
     values.update({name: caps[name] for name in ("c1", "c2", "c3", "c4", "cp")})
     for k in range(1, 7):
         values[f"trip{k}"] = trips[k - 1] + drawn[f"shift{k}"]
@@ -795,7 +880,7 @@ def parameters():
     read_parameters(parameters)
     return {"path": parameters, "values": values, "seed": seed, "caps": caps, "loop": loop,
             "ktc": ktc, "noise": noise, "offsets": offsets, "drawn": drawn, "window": window,
-            "gain": gain, "cubic": cubic, "vr": vr}
+            "gain": gain, "cubic": cubic, "vr": vr, "shares": shares}
 
 
 def run():
@@ -827,8 +912,16 @@ def run():
     emit("offset_mv", worst_offset(offsets) * 1e3)
     emit("field_zero_mv", drawn["offset"] * 1e3)
     emit("mdac_offset_mv", values["offset"] * 1e3)
-    emit("delay_mdac_ps", drawn["delay_mdac"] * 1e12)
-    emit("delay_flash_ps", drawn["delay_flash"] * 1e12)
+    for plate in ("tmp", "tmn"):
+        emit(f"share_{plate}", found["shares"][plate])
+    for path in ("mdac", "flash"):
+        for name in ("low", "middle", "high"):
+            emit(f"delay_{path}_{name}_ps", drawn[f"delay_{path}_{name}"] * 1e12)
+        emit(f"delay_{path}0_ps", drawn[f"delay_{path}0"] * 1e12)
+        emit(f"delay_{path}1_ps_per_v", drawn[f"delay_{path}1"] * 1e12)
+        emit(f"delay_{path}2_ps_per_v2", drawn[f"delay_{path}2"] * 1e12)
+    emit("delay_mdac_residue_ps", drawn["delay_mdac_residue"] * 1e12)
+    emit("held_hd3_dbc", held_hd3_dbc([drawn[f"delay_mdac{order}"] for order in range(3)]))
 
     # calibration and sine record
     output, figures = sine_record(parameters_path, seed)
@@ -837,6 +930,10 @@ def run():
         emit(f"weight{i + 1}_lsb", figures[f"weight{i}"] / 64)
     emit("signal_dbfs", signal_dbfs(output, TONE))
     emit("sndr_db", sndr_db(output, TONE))
+
+    # same record with the model's noise off, beside the transistors' tone
+    noiseless, _ = sine_record(parameters_path, seed, noise=False)
+    emit("sndr_noiseless_db", sndr_db(noiseless, TONE))
     for name, seconds in DECK_CPU.items():
         emit(f"cpu_{name}_s", seconds)
     emit("cpu_s", cpu_seconds())

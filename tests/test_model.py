@@ -300,13 +300,58 @@ def test_trip_reading_refuses_a_short_or_garbled_file(tmp_path, monkeypatch):
 def test_gain_curve_deck_moves_the_dc_paths(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    text = model.ota_curve_deck()
+    text = model.ota_curve_deck({"outp": 0.6, "xota.mid": 0.7215})
     assert text.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "v(outp) - v(outn) - v(target)" in text
     assert text.count("v(target)") == 2
+    assert "\n.nodeset v(outp)=0.6\n.nodeset v(xota.mid)=0.7215\n" in text
+    assert text.index(".nodeset") < text.index(".control")
+
+    # each half of the sweep starts at 0 V, where the node sets hold
+    assert "dc vtarget 0 0.5 0.025" in text and "dc vtarget 0 -0.5 -0.025" in text
     assert "cells/bidfront.spice" not in text
     assert ".subckt backend" in text
     assert text.count("\n.end\n") == 1
+
+
+def test_operating_point_keeps_node_voltages_alone(tmp_path):
+    path = tmp_path / "ota_op.txt"
+    path.write_text("bedcp#branch = -7.47e-13\nedcp_int1 = 7.47e-01\ngp = 6.8022e-01\n"
+                    "xota.mid = 7.2150000000e-01\n\nvdda#branch = -1.2e-04\n")
+    assert model.operating_point(path) == {"gp": 0.68022, "xota.mid": 0.7215}
+
+
+def test_operating_point_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ModelError, match="no operating point"):
+        model.operating_point(tmp_path / "ota_op.txt")
+    path = tmp_path / "ota_op.txt"
+    path.write_text("gp = 6.8e-01\nxota.mid 7.2e-01\n")
+    with pytest.raises(ModelError, match="not a 'name = value' line"):
+        model.operating_point(path)
+    path.write_text("gp = nan\n")
+    with pytest.raises(ModelError):
+        model.operating_point(path)
+    path.write_text("vdda#branch = -1.2e-04\n")
+    with pytest.raises(ModelError, match="no node voltages"):
+        model.operating_point(path)
+
+
+def test_gain_curve_halves_are_read_once_at_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model, "simulate", lambda name, text: "")
+    (tmp_path / "ota_op.txt").write_text("gp = 0.68\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    gain, cubic = 2600.0, 0.15
+    for name, sign in (("up", 1), ("down", -1)):
+        vout = sign * np.arange(0, 21) * 0.025
+        error = vout / gain * (1 + cubic * vout ** 2)
+        rows = ["v-sweep vout error"] + [f"{v:.6e} {v:.10e} {e:.10e}" for v, e in zip(vout, error)]
+        (tmp_path / f"gain_curve_{name}.txt").write_text("\n".join(rows) + "\n")
+    assert model.ota_curve() == pytest.approx((gain, cubic), rel=1e-6)
+    (tmp_path / "gain_curve_down.txt").write_text("v-sweep vout error\n")
+    with pytest.raises(ModelError, match="gain curve"):
+        model.ota_curve()
 
 
 def test_printed_figures():
@@ -338,6 +383,44 @@ def test_ideal_stage_records_an_ideal_ten_bit_sine(tmp_path, monkeypatch):
     assert model.sndr_db(output, model.TONE) == pytest.approx(60.96, abs=0.25)
     assert model.signal_dbfs(output, model.TONE) == pytest.approx(-1.0, abs=0.02)
     assert np.all(output == np.round(output))
+
+
+def test_sampling_delay_curvature_gives_the_third_harmonic(tmp_path, monkeypatch):
+    # tau2 = 4 / (A^2 w) x 10^(-50/20) gives a held-value HD3 of -50 dBc,
+    # which the noiseless record shows beside the ideal 61 dB of quantization.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    omega = 2 * np.pi * model.RATE * model.TONE / model.POINTS
+    tau2 = 4 / (AMPLITUDE ** 2 * omega) * 10 ** (-50 / 20)
+    values = {name: 0.0 for name in model.NAMES}
+    values.update(vr=0.5, c1=150e-15, c2=150e-15, c3=150e-15, c4=150e-15, gain=1e12,
+                  tau=1e-12, window=48e-9, noise=1e-3, delay_mdac0=300e-12, delay_mdac2=tau2,
+                  delay_flash0=300e-12, delay_flash2=tau2)
+    values.update({f"trip{k}": threshold for k, threshold in enumerate(model.THRESHOLDS, 1)})
+    model.write_parameters(tmp_path / "curved.params", values)
+    assert model.held_hd3_dbc([300e-12, 0.0, tau2]) == pytest.approx(-50.0, abs=0.05)
+    output, _ = model.sine_record(tmp_path / "curved.params", 1, noise=False)
+    assert model.sndr_db(output, model.TONE) == pytest.approx(-10 * np.log10(1e-5 + 10 ** -6.1), abs=0.5)
+    assert (tmp_path / "codes_noiseless.txt").is_file()
+    assert not (tmp_path / "codes.txt").exists()
+
+    # the 1 mV of noise sets the noisy record far lower
+    noisy, _ = model.sine_record(tmp_path / "curved.params", 1)
+    assert model.sndr_db(noisy, model.TONE) < 48
+    assert (tmp_path / "codes.txt").is_file()
+
+
+def test_held_third_harmonic_follows_tau2_alone():
+    omega = 2 * np.pi * model.RATE * model.TONE / model.POINTS
+    tau2 = 1.3e-9
+    expected = 20 * np.log10(tau2 * AMPLITUDE ** 2 * omega / 4)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, tau2]) == pytest.approx(expected, abs=0.05)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, 2 * tau2]) == pytest.approx(expected + 6.02, abs=0.05)
+    assert model.held_hd3_dbc([0.4e-9, 0.0, -tau2]) == pytest.approx(expected, abs=0.05)
+
+    # a linear delay makes the second harmonic only
+    assert model.held_hd3_dbc([0.4e-9, 200e-12, 0.0]) < -150
+    with pytest.raises(ModelError):
+        model.held_hd3_dbc([0.0, 0.0, tau2], tone=2048)
 
 
 def test_sine_record_fails_when_the_model_refuses_its_parameters(tmp_path, monkeypatch):

@@ -22,11 +22,12 @@ vreset  reset  0      pulse(0 {vdd} 30n 100p 100p 25n {period})
 * ------------------------------------------------------------------------------
 * Held inputs through the 200 ohm driver, flash running free
 * ------------------------------------------------------------------------------
-* Cycle n starts with the CLK rise at 10 + 100 n ns. +0.1 V is recorded over
-* cycles 4 to 23, +0.45 V over cycles 26 to 35 and -0.45 V over cycles 38 to
-* 47, each after two cycles that absorb its step. The input moves 5 ns after
-* a CLK rise, after the PHI2E fall, so no residue sees it move.
-vin     vin    0      pwl(0 0.1 2415n 0.1 2415.1n 0.45 3615n 0.45 3615.1n -0.45)
+* Cycle n starts with the CLK rise at 10 + 100 n ns. Each held input is
+* recorded over one ripple period, +0.1 V over cycles 4 to 13, +0.45 V over
+* cycles 16 to 25 and -0.45 V over cycles 28 to 37, the last two after two
+* cycles that absorb their step. The input moves 5 ns after a CLK rise, after
+* the PHI2E fall, so no residue sees it move.
+vin     vin    0      pwl(0 0.1 1415n 0.1 1415.1n 0.45 2615n 0.45 2615.1n -0.45)
 binp    inps   0      v = {vcm} + v(vin)/2
 binn    inns   0      v = {vcm} - v(vin)/2
 rinp    inps   inp    200
@@ -45,7 +46,7 @@ xbe     resp resn phi2e holdp holdn cm reset vddc 0  backend
 
 .control
 save v(clk) v(phi2e) v(holdp) v(holdn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vin)
-tran 1n 4825n uic
+tran 1n 3825n uic
 write bench.raw
 .endc
 .end

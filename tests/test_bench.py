@@ -129,18 +129,18 @@ def test_settling_fails_when_unsettled(tmp_path, monkeypatch):
     assert bench.main(["settling", "--pairs", "5:6", "--check", "6:7,4:5"]) == 1
 
 
-def psrr_case(tmp_path, monkeypatch, high_drift=0.0, cycles=48):
+def psrr_case(tmp_path, monkeypatch, high_drift=0.0, cycles=38):
     """Three held inputs, each with its own input-referred ripple of 50, 100 and 25 uV."""
-    n = np.arange(48)
+    n = np.arange(38)
     ripple = np.sin(2 * np.pi * n / 10 + 0.5)
-    residues = np.full(48, -0.1)
-    residues[4:24] += 4 * 50e-6 * ripple[4:24]
-    residues[24:36] = 0.3
-    residues[26:36] += 4 * 100e-6 * ripple[26:36] + high_drift * np.arange(10) / 10
-    residues[36:48] = -0.3
-    residues[38:48] += 4 * 25e-6 * ripple[38:48]
-    codes = [4] * 24 + [6] * 12 + [0] * 12
-    inputs = [0.1] * 24 + [0.45] * 12 + [-0.45] * 12
+    residues = np.full(38, -0.1)
+    residues[4:14] += 4 * 50e-6 * ripple[4:14]
+    residues[14:26] = 0.3
+    residues[16:26] += 4 * 100e-6 * ripple[16:26] + high_drift * np.arange(10) / 10
+    residues[26:38] = -0.3
+    residues[28:38] += 4 * 25e-6 * ripple[28:38]
+    codes = [4] * 14 + [6] * 12 + [0] * 12
+    inputs = [0.1] * 14 + [0.45] * 12 + [-0.45] * 12
     write_raw(tmp_path / "bench.raw", stage_record(list(residues[:cycles]), codes[:cycles], inputs[:cycles]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
@@ -162,9 +162,9 @@ def test_psrr_fails_when_a_held_record_drifts(tmp_path, monkeypatch, capsys):
 
 
 def test_psrr_short_record_fails(tmp_path, monkeypatch, capsys):
-    psrr_case(tmp_path, monkeypatch, cycles=40)
+    psrr_case(tmp_path, monkeypatch, cycles=30)
     assert bench.main(["psrr"]) == 1
-    assert "the bench needs 48" in capsys.readouterr().err
+    assert "the bench needs 38" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

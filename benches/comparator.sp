@@ -5,6 +5,12 @@
 .include benches/fixture.spice
 .option num_threads=1
 
+* The nominal run at ff_cold stopped with a time step of 6e-21 s at a CLK
+* fall (2.35 us), also at reltol 1e-4 and with chgtol 1e-15. A 10 aF
+* capacitor on every node carries it through, with trips within 0.04 mV of
+* a run at a 1 ns maximum step, which also ran through.
+.option cshunt=1e-17
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------

@@ -2442,6 +2442,227 @@ run in the other benches, the sine and ramp benches and the psrr, settling,
 recovery and startup benches at every corner, nor in the model and agreement
 benches, whose comparator decks take the cell from the run's netlist.
 
+1.12 SM boost ratio and distortion at the slow corners
+------------------------------------------------------
+
+The sine bench runs at every corner, but only its tt figure was a row, and
+the corners were judged on the ramp, which is static, so a sampling delay
+that follows the input could not move any judged figure. The psrr bench held
++0.1 V alone. Three project rows close both gaps: conversion_tone_corners
+holds the decoded tone SNDR to 57 dB at every corner, and psrr_high_input
+and psrr_low_input hold the PSRR with the input held at +0.45 V and -0.45 V
+to 46 dB at every corner with both mismatch samples. The psrr bench records
++0.1 V, +0.45 V and -0.45 V over one ripple period each, the last two after
+two cycles that absorb their step, in 38 cycles. Read over one period, the
++0.1 V records of the eight runs of the changed sampler lie within 0.7 dB of
+their two-period figures, and within 2.6 dB at tt sample 2, where both of
+its single periods agree with each other within 0.13 dB.
+
+The sampler as it stood had SM boost capacitors of 240 fF against 67 fF of
+extracted gate-net wiring and the gates of the four SM switches, so the
+boosted VGS of SM fell as the input rose while the body effect raised the
+threshold. The MDAC path's delay, read by the model's field deck at 0 V,
+was 977 ps at ss_cold against 458 ps at tt, and it grew with the input, so
+the MDAC's held charge carried the tone's third harmonic. The same weak VGS
+follows VDD, so a held input near full scale was sampled with the ripple on
+it. The new rows failed on that sampler, as the following table gives, and
+pass after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at ss_cold
+     - 240 fF SM, 390 fF SF
+     - 600 fF SM, 870 fF SF
+   * - decoded tone SNDR (conversion_tone_corners)
+     - 52.99 dB, missed
+     - 60.94 dB
+   * - third harmonic of the MDAC's held charge
+     - -54.0 dBc
+     - -82.9 dBc
+   * - psrr at +0.45 V, samples 1 and 2 (psrr_high_input)
+     - 43.12 and 43.64 dB, missed
+     - 53.34 and 52.58 dB
+   * - psrr at -0.45 V, samples 1 and 2 (psrr_low_input)
+     - 41.29 and 40.01 dB, missed
+     - 57.65 and 53.89 dB
+   * - psrr at +0.1 V, samples 1 and 2 (psrr)
+     - 51.69 and 54.03 dB
+     - 58.30 and 53.78 dB
+
+The runs before the fix are `signoff sim signoff/bidfront.toml sine --corner
+ss_cold` and `signoff sim signoff/bidfront.toml psrr --corner ss_cold
+--samples 2` at commit 99b7d7d, and those after it the same commands on
+the drawing of commit 597efdb. Both psrr runs recorded +0.1 V over two
+periods and the other inputs over one. The held charge is the sine bench's own
+(bottom plates less the plate share times the top plate, read 0.12 ns
+before PHI1 falls), taken over the 100 tone cycles of the same record.
+
+The SM boost capacitor is now 600 fF (20 by 20 um), which keeps the boosted
+VGS near VDD over the swing, and the MDAC path's delay at 0 V falls to
+313 ps at tt and 432 ps at ss_cold. The flash path did not follow, because
+each FIN bus carries about 170 fF of wiring beside its 240 fF of Cin, which
+the W/L ratio of 2.5 does not see, and its switch already had the stronger
+drive. The SF boost capacitor was swept with the SM capacitor at 600 fF,
+each drawing built by layout/sampler.py, extracted and run through the field
+deck alone (a scratch configuration that includes signoff/bidfront.toml and
+adds benches/model_field.sp as a bench) and through the overstress bench of
+signoff/sampler.toml. The flash path's lag behind the MDAC path at 0 V and
+the largest device voltage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - SF boost
+     - lag tt
+     - lag ss_hot
+     - lag ss_cold
+     - lag ff_cold
+     - kit rating
+     - over supply
+   * - 390 fF, SM at 240 fF
+     - 127 ps
+     - 136 ps
+     - 39 ps
+     - 106 ps
+     - 1.50 V
+     - 209 mV
+   * - 390 fF
+     - 281 ps
+     - 514 ps
+     - 599 ps
+     - 181 ps
+     - 1.50 V
+     - 217 mV
+   * - 600 fF
+     - 203 ps
+     - 340 ps
+     - 369 ps
+     - 140 ps
+     - 1.51 V
+     - 261 mV
+   * - 870 fF
+     - 171 ps
+     - 272 ps
+     - 286 ps
+     - 123 ps
+     - 1.51 V
+     - 312 mV
+   * - 1.18 pF
+     - 154 ps
+     - 238 ps
+     - 246 ps
+     - 114 ps
+     - not run
+     - not run
+
+The lag shrinks slowly above 870 fF, because the SF gate drive is already
+near VDD and the rest of the lag is the bus load, so the SF boost
+capacitor is 870 fF (24 by 24 um). Its lag of 286 ps at ss_cold is about
+4 mV of aperture at the tone's 13.7 mV/ns, inside the plan's 6 mV, and the
+sine bench reads 4.84 mV at ss_cold and 4.67 mV at ss_hot against the
+12 mV row. The paths are therefore matched in aperture but no longer within
+the plan's 20% in delay, and the rest of the lag could only be taken out by
+a lighter FIN bus in the drawing. The worst device over the supply is the
+protection device of the SF bootstraps at switch turn-off (xm52, gate_sfp to
+its discharge node), 1.39 V on a 1.08 V supply at ss_cold, so the
+sampler_overstress figure, already out of reach, grows, while every device
+stays inside the kit's 1.65 V. The layout script draws the larger
+capacitors in the same bootstrap column with the N half mirrored. DRC and
+LVS are clean, and the difference between the P and N couplings of every
+matched pair (`python3 -m bidfront.coupling --pairs`) is within 0.01 fF of
+what it was before. The cell grows from 395.5 by 137.7 um to 396.5 by
+168.5 um.
+
+1.13 Input-dependent sampling delay in the model
+------------------------------------------------
+
+The model delayed each path by one constant that the field deck read with
+the input ramp crossing 0 V, so it could not show the distortion found in
+Section 1.12, and sndr_model read 59.3 to 59.8 dB at every corner while the
+transistors' tone read 53.0 dB at ss_cold. The field deck now ramps the
+input at 13.7 mV/ns through 0, -0.2 and +0.2 V in cycles 3 to 5, each ramp
+stopping 1 ns after the nominal sampling instant. Codes 1 and 5 are forced
+in the two new cycles, so that the residue stays inside the OTA's swing. The
+MDAC path is read from its held charge, the mean of the four bottom plates
+less the plate share times the top plate on each side, 120 ps before the
+PHI1 fall, and is mapped to the input through the held cycles at -0.1 and
++0.1 V. The flash path is read from the top-plate differences of the two
+comparators nearest each crossing. Each path's delay is fitted as
+tau0 + tau1 v + tau2 v^2 through its three readings, and the model delays
+each path by that of its own input. The model bench prints the
+coefficients, the held-value third harmonic of the record's tone
+(held_hd3_dbc), and the SNDR of the same record with the model's noise off
+(sndr_noiseless_db) beside sndr_db.
+
+The figures of single nominal runs on the sampler before the fix of
+Section 1.12 are given in the following table (`signoff sim crossings/bidfront.toml
+model_nominal --corner tt` and `--corner ss_cold`, branch of commit
+3d47e14). The transistor figures are those of the sine bench on the same
+sampler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - MDAC tau0, tau1, tau2 (ps, ps/V, ps/V^2)
+     - 446.1, -11.2, 86.9
+     - 964.6, -102.8, 1142.2
+   * - Flash tau0, tau1, tau2 (ps, ps/V, ps/V^2)
+     - 585.1, 6.5, 342.1
+     - 1016.6, -40.7, 711.0
+   * - MDAC delay at 0 V read from the residue (ps)
+     - 458.5
+     - 977.2
+   * - Held-value HD3, model and transistors (dBc)
+     - -77.5 and -71.4
+     - -55.2 and -54.0
+   * - sndr_db and sndr_noiseless_db, model (dB)
+     - 59.56 and 60.76
+     - 53.39 and 53.62
+   * - Tone SNDR, transistors (dB)
+     - 60.6
+     - 53.0
+
+At ss_cold the model's held-value HD3 lies 1.2 dB from the transistors',
+inside the 3 dB that the model must reach, and on that sampler sndr_model
+read 53.35 and 53.65 dB at ss_cold for the two mismatch samples, so the
+row would have failed there. The quadratic through readings at -0.2, 0 and
++0.2 V does not hold the curvature above 0.2 V, so the model reads the HD3
+about 2 dB low at ss_hot, 6 dB low at tt and 9 to 13 dB low at ff_cold,
+where the transistors' own figure is -60 to -79 dBc on that sampler.
+
+The failures met on the way are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Failure and cause
+     - Fix
+   * - The OTA gain curve deck found no operating point at ss_cold for the
+       nominal sample ("trouble with node phi1" after gmin and source
+       stepping). With B sources in place of its E sources it ran there,
+       but failed in the same way for seed 2.
+     - The ota_loop deck prints its operating point, and the gain curve deck
+       takes it as node sets and sweeps each half of the output range from
+       0 V. Both ss_cold samples and the nominal sample then ran, with the
+       gain and cubic unchanged to six digits where compared (tt nominal
+       and ss_cold seed 1).
+   * - A residue read at code 3 would leave the OTA's swing at +-0.2 V of
+       input (+-0.8 V of residue).
+     - The outer ramps force codes 1 and 5, and the MDAC path is read from
+       its held charge.
+   * - The field deck's two more cycles raise its Newton iterations from
+       9,600 to 13,747 at tt.
+     - Not mended. The cost stands beside the model run time on the pending
+       list.
+
 2. Open failures
 ================
 
@@ -2460,24 +2681,6 @@ VCM switches of the comparator at 1.5 times their width, and read 0.004 to
 the changed comparator. The check keeps gear integration at reltol 3e-4, the
 only setting that has run every stage bench without a time-step stop, and
 its cost follows the machine (README, Section 5).
-
-The sine bench on the redrawn sampler, with the doubled comparator pair,
-reads a transistor SNDR of 60.56 dB at tt, 57.51 dB at ss_hot, 52.99 dB at
-ss_cold and 61.11 dB at ff_cold in the check of 399f305, against 62.16,
-61.10, 58.22 and 60.95 dB in the check of b8b61f7 on the first drawing. Only
-the tt figure is a row (conversion_typical, at least 57 dB), and it is met,
-and the ramp's conversion_corners holds 0.49 to 0.53 LSB at every corner.
-At ss_cold the third harmonic rose from -62.4 to -54.8 dBc in a hand run of
-the redrawn sampler with the earlier comparator (the same deck, make
-extraction on commit 5e7e04c), and it is already in the MDAC's held charge
-before PHI1 falls (-54.1 against -62.2 dBc), so it comes from the MDAC
-sampling and not from the amplify phase or the comparators. The cause in the
-redrawn drawing has not been found. Its top-plate gate nets carry 117 and
-118 fF against 97 and 101 fF before, which slows the top-plate switches'
-turn-off against the SM switches' at the slow corners, and is the first
-suspect. The forced-code repeat of the sine and ramp benches at ss_cold reads
-0.096 mV against the bench's 0.1 mV, where it read 0.046 mV on the first
-drawing.
 
 A model run takes 63 to 72 s in the check of 399f305 against the plan's one
 minute, with the doubled comparator pair in the comparator deck,

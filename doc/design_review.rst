@@ -443,3 +443,26 @@ sampler unless they say otherwise.
        schematic's figure less 3 dB. The 55 dB stretch is missed at ss_cold
        alone, where the schematic reads 51.8 and 56.6 dB. The matched pairs'
        couplings are in the design notes, Section 1.9. Fixed.
+
+6. Review of the third landing
+==============================
+
+The third landing was read against the specification with its tone records
+decoded at every corner. The finding that the present design answers is
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Weak SM bootstraps made the MDAC delay follow the input, so the tone
+       read 53.0 dB at ss_cold, unjudged.
+     - serious
+     - SM boost 600 fF, SF 870 fF, model delays quadratic in the input.
+     - conversion_tone_corners, psrr_high_input, psrr_low_input, sndr_model.

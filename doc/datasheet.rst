@@ -190,12 +190,14 @@ references come from the system and do not move with the supply.
 
 The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
-|VGD| or |VDS| of any sampler device is 1.25 V (ss_hot) to 1.50 V (ff_cold)
-on the extracted sampler (overstress bench, clean-clone check of 399f305), so the stage keeps at least 0.14 V of margin to
-the kit's rating. The project's tighter target of the corner's supply plus
-50 mV is missed, with 171 mV (tt) to 209 mV (ss_cold) over the supply at
-the turn-on of the top-plate bootstraps, and stands on the pending list as out of
-reach after three recorded attempts (design notes, Section 1).
+|VGD| or |VDS| of any sampler device is 1.37 V (ss_hot) to 1.51 V (ff_cold)
+on the extracted sampler (overstress bench, clean-clone check of ff3237f),
+so the stage keeps at least 0.14 V of margin to the kit's rating. The
+project's tighter target of the corner's supply plus 50 mV is missed, with
+185 mV (ff_cold) to 312 mV (ss_cold) over the supply, at ss_cold in the
+protection device of an SF bootstrap at switch turn-off, and stands on the
+pending list as out of reach after three recorded attempts (design notes,
+Section 1).
 
 4. Timing and calibration
 =========================
@@ -278,17 +280,17 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - aperture_mismatch
      - at most 12 mV
-     - 1.47 (ss_cold) to 2.83 mV (ss_hot)
+     - 1.85 (ff_cold) to 4.84 mV (ss_cold)
      - all four
      - extracted
    * - comparator_offset, mean + 3 sigma of 20 seeds
      - at most 50 mV
-     - 23.8 mV
+     - 24.2 mV
      - tt
      - extracted
    * - decision_error_mv (goal)
      - at most 50 mV
-     - 26.7 mV
+     - 29.0 mV
      - tt, worst aperture
      - extracted
    * - ota_dc_gain
@@ -306,9 +308,19 @@ figure comes from the clean-clone check named below the table.
      - 108.2 (ff_cold) to 112.4 deg (ss_cold)
      - all four
      - schematic
-   * - psrr, two mismatch seeds a corner
+   * - psrr, input held at +0.1 V, two mismatch samples a corner
      - at least 46 dB
-     - 51.7 (ss_cold seed 1) to 74.1 dB (ss_hot seed 2)
+     - 53.7 (ss_cold sample 2) to 68.7 dB (ff_cold sample 2)
+     - all four
+     - extracted
+   * - psrr_high_input (project), input held at +0.45 V
+     - at least 46 dB
+     - 51.4 (ss_hot sample 2) to 64.4 dB (ff_cold sample 2)
+     - all four
+     - extracted
+   * - psrr_low_input (project), input held at -0.45 V
+     - at least 46 dB
+     - 52.7 (ss_hot sample 2) to 63.0 dB (ff_cold sample 1)
      - all four
      - extracted
    * - power
@@ -318,12 +330,17 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - conversion_typical
      - at least 57 dB
-     - 60.6 dB, no transient noise
+     - 61.3 dB, no transient noise
      - tt
+     - extracted
+   * - conversion_tone_corners (project)
+     - at least 57 dB
+     - 60.9 (ss_cold) to 61.3 dB (tt), no transient noise
+     - all four
      - extracted
    * - conversion_corners
      - at most 2 LSB
-     - 0.49 (ff_cold) to 0.53 LSB (ss_cold)
+     - 0.50 (ss_hot) to 0.55 LSB (ff_cold)
      - all four
      - extracted
    * - startup
@@ -333,12 +350,12 @@ figure comes from the clean-clone check named below the table.
      - extracted
    * - sndr_model, two mismatch samples a corner
      - at least 57 dB
-     - 59.33 (ss_hot sample 1) to 59.83 dB (ss_cold sample 2)
+     - 59.42 (ss_hot sample 1) to 59.87 dB (ff_cold sample 1)
      - all four
      - model
    * - model_agreement
      - at most 1.5 mV
-     - 0.795 mV rms, 1.56 mV at worst
+     - 0.527 mV rms, 0.94 mV at worst
      - tt
      - model and extracted
    * - calibration_failures, calibration_cycles
@@ -358,25 +375,63 @@ figure comes from the clean-clone check named below the table.
      - routed engine
    * - sampler_kit_rating (project)
      - at most 1.65 V
-     - 1.25 (ss_hot) to 1.50 V (ff_cold)
+     - 1.37 (ss_hot) to 1.51 V (ff_cold)
      - all four
      - extracted
    * - sampler_overstress (project)
      - at most 50 mV
-     - 171 (tt) to 209 mV (ss_cold), missed
+     - 185 (ff_cold) to 312 mV (ss_cold), missed
      - all four
      - extracted
 
 Every figure comes from one run of `bash .ci/run` on a clean clone of commit
-399f305 with an empty HOME, started at 23:47 UTC on 2026-12-23, which ended
-with exit 0 in 42 minutes and 287 CPU-minutes, with SIGNOFF PASS for the
+ff3237f with an empty HOME, started at 17:27 UTC on 2026-12-24, which ended
+with exit 0 in 48 minutes and 327 CPU-minutes, with SIGNOFF PASS for the
 stage's configuration and SIGNOFF OPEN for the sampler's. Its per-corner
 tables are build/signoff/bidfront/spec/table.md and
 build/signoff/sampler/spec/table.md. The open row is sampler_overstress, and
-the two stretch rows are printed and missed. All four planted faults were caught: the Miller
-capacitor slip by ota_phase_margin, the miswired Cth hold switches by
-sndr_model (16.6 dB), the shortened calibration wait by calibration_failures
-(6) and the dropped flash-switch finger by LVS.
+the two stretch rows are printed and missed. All four planted faults were
+caught: the Miller capacitor slip by ota_phase_margin, the miswired Cth hold
+switches by sndr_model, the shortened calibration wait by
+calibration_failures and the dropped flash-switch finger by LVS.
+
+The tone SNDR on transistors is given beside the model's at each corner in
+the following table, from the same check. The transistor figure is decoded
+with an ideal 8-bit back end and holds no transient noise, so the model's
+record without noise is the one to set beside it. The held-charge third
+harmonic is that of the MDAC's sample before amplification, read from the
+sine bench's plates 0.12 ns before PHI1 falls. The model without noise lies
+within 0.36 dB of the transistors at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 24 24
+
+   * - Corner
+     - Tone, transistors (extracted)
+     - Held-charge HD3 (extracted)
+     - sndr_model, noise estimate (model, two samples)
+     - Model without noise (two samples)
+   * - tt
+     - 61.26 dB
+     - -94.0 dBc
+     - 59.68, 59.70 dB
+     - 60.97, 60.90 dB
+   * - ss_hot
+     - 60.99 dB
+     - -85.4 dBc
+     - 59.42, 59.49 dB
+     - 60.89, 60.86 dB
+   * - ss_cold
+     - 60.94 dB
+     - -82.9 dBc
+     - 59.74, 59.75 dB
+     - 60.85, 60.97 dB
+   * - ff_cold
+     - 61.10 dB
+     - -99.9 dBc
+     - 59.87, 59.74 dB
+     - 61.03, 60.91 dB
 
 6. Transfer and spectrum
 ========================
@@ -398,8 +453,9 @@ are silent in transient.
 
 .. image:: model_amplitude.png
 
-PSRR and the settling error over the four corners, both on the extracted
-sampler in the clean-clone check of 399f305, are shown below. The plots of
+PSRR with the input held at +0.1 V and the settling error over the four
+corners, both on the extracted sampler in the clean-clone check of ff3237f,
+are shown below. The plots of
 this section are made by `make figures` from that check's run folders.
 
 .. image:: corners.png
@@ -414,8 +470,11 @@ plates by grounded lines, so both inputs couple 12.0 fF to their bottom plates
 and an input slewing at 13.7 mV/ns moves the residue by 0.028 mV at tt
 (design notes, Section 1.9). The top-plate gate nets reach the farthest flash
 switch 3.1 ps after the MDAC switch at the kit's typical sheet resistance
-(design notes, Section 1.10). It passes the kit's KLayout DRC deck and LVS
-against its schematic in the sampler's own sign-off configuration.
+(design notes, Section 1.10). Those two figures come from the drawing before
+the SM and SF boost capacitors were raised to 600 and 870 fF, and have not
+been made again on the present one, which is 396.5 by 168.5 um. It passes
+the kit's KLayout DRC deck and LVS against its schematic in the sampler's
+own sign-off configuration.
 
 .. image:: sampler_layout.png
 
@@ -428,7 +487,7 @@ below.
 ========
 
 The stage draws 1.18 mW from VDD at tt while converting the -1 dBFS sine
-(sine bench, extracted sampler, clean-clone check of 399f305), against the
+(sine bench, extracted sampler, clean-clone check of ff3237f), against the
 specification's 3 mW. Of this,
 the OTA and CMFB take 0.98 mW and the bias mirror 0.15 mW (ota bench,
 schematic, tt). The remaining 0.05 mW or so goes to the six comparators, the
@@ -441,7 +500,7 @@ is not included.
 The figures in the following table are estimates, because ngspice devices
 are silent in transient and a switched circuit has no periodic noise
 analysis here. Each is input-referred and differential, and each comes from
-the clean-clone check of 399f305 (ota bench on the schematic, model bench).
+the clean-clone check of ff3237f (ota bench on the schematic, model bench).
 
 .. list-table::
    :header-rows: 1
@@ -460,16 +519,17 @@ the clean-clone check of 399f305 (ota bench on the schematic, model bench).
      - 162 uV rms
      - 154 to 175 uV rms
 
-The model's SNDR of 59.3 to 59.8 dB therefore rests on these estimates. The
+The model's SNDR of 59.4 to 59.9 dB therefore rests on these estimates. The
 stretch rows are missed. An SNDR of 60 dB on the model needs the thermal
 noise beside quantization under about 140 uV rms, which takes the OTA under
-about 78 uV rms, more sampling capacitance, or both. With the mirrored
-drawing of the sampler's halves the PSRR reads 59.7 to 74.1 dB at tt, ss_hot
-and ff_cold, and 51.7 and 54.0 dB at ss_cold, where the schematic itself read
-51.8 and 56.6 dB, so the 55 dB stretch at ss_cold needs a change in the
-circuit, not in the drawing. The model agrees with the transistors within its
-1.5 mV row. What remained of its 0.885 mV rms in the check of b8b61f7 was a
-step about 0.15% larger and an in-segment gain about 0.07% larger in the
-transistors than in the model, about 0.42 mV a code step (design notes,
-Section 1.7). The comparator offset of 23.8 mV is inside its row and inside
-the design budget of 28 mV.
+about 78 uV rms, more sampling capacitance, or both. The model's sampling
+path delays each path by a quadratic in the input read at -0.2, 0 and
++0.2 V, which reproduced the held-charge HD3 within 1.2 dB at ss_cold on the
+sampler before its boost capacitors were raised and reads it low at the
+other corners (design notes, Section 1.13). The PSRR with the input held at
++0.1 V reads 53.7 and 58.0 dB at ss_cold and 61.7 to 68.7 dB at the other
+corners, so the 55 dB stretch is missed at ss_cold sample 2. Near full scale
+the PSRR is lower, 51.4 to 64.4 dB at +0.45 V and 52.7 to 63.0 dB at
+-0.45 V, both lowest at ss_hot sample 2. The model agrees with the
+transistors within its 1.5 mV row, 0.527 mV rms. The comparator offset of
+24.2 mV is inside its row and inside the design budget of 28 mV.

@@ -2576,6 +2576,26 @@ matched pair (`python3 -m bidfront.coupling --pairs`) is within 0.01 fF of
 what it was before. The cell grows from 395.5 by 137.7 um to 396.5 by
 168.5 um.
 
+In the clean-clone check of ff3237f the tone reads 60.94 (ss_cold) to
+61.26 dB (tt) on transistors, the held-charge third harmonic -82.9 (ss_cold)
+to -99.9 dBc (ff_cold), the PSRR 51.4 to 64.4 dB at +0.45 V, 52.7 to
+63.0 dB at -0.45 V and 53.7 to 68.7 dB at +0.1 V, the aperture 1.85 to
+4.84 mV, and sndr_model 59.42 to 59.87 dB, whose records without noise lie
+within 0.36 dB of the transistors' tone at every corner. The same check
+took 327 CPU-minutes and 48 minutes on eight cores, over the 300 and 45 of
+the plan until its cost work lands: the psrr bench's 38 cycles add about 17
+CPU-minutes, and the sine, ramp, comparator and recovery runs take 4 to 20%
+longer with the larger bootstraps.
+
+With the larger bootstraps the nominal comparator run at ff_cold stopped
+with a time step of 6e-21 s at a CLK fall, 2.35 us into the run, and did so
+again at reltol 1e-4 and with chgtol 1e-15. A 10 aF capacitor on every node
+of the comparator deck (cshunt 1e-17) carries it through, and so does a
+1 ns maximum step at 7% more time. Both settings ran the 20 seeds at tt and
+the nominal runs at ss_hot and ss_cold without a stop, with trips within
+0.04 mV of each other at ff_cold, and the comparator deck takes the node
+capacitors.
+
 1.13 Input-dependent sampling delay in the model
 ------------------------------------------------
 
@@ -2682,10 +2702,12 @@ the changed comparator. The check keeps gear integration at reltol 3e-4, the
 only setting that has run every stage bench without a time-step stop, and
 its cost follows the machine (README, Section 5).
 
-A model run takes 63 to 72 s in the check of 399f305 against the plan's one
-minute, with the doubled comparator pair in the comparator deck,
-most of it in the comparator and field decks, after three recorded attempts
-(Section 1.8), and stands on the pending list.
+A model run takes 72 to 90 s in the check of ff3237f against the plan's one
+minute, most of it in the comparator deck and the field deck of six cycles,
+after three recorded attempts (Sections 1.8 and 1.13), and stands on the
+pending list. The whole check took 327 CPU-minutes and 48 minutes on eight
+cores, over the plan's 300 and 45 (Section 1.12), and stands on the pending
+list as check_cost.
 
 Sixteen dither levels a sixteenth of an LSB apart bound each average of the
 calibration within about 1/32 back-end LSB of the mean residue, and each

@@ -192,8 +192,12 @@ The kit rates its low-voltage MOS devices for VGS up to 1.65 V at 125 C
 (SG13G2 Process Specification, Sections 2.1 to 2.3). The largest |VGS|,
 |VGD| or |VDS| of any sampler device is 1.37 V (ss_hot) to 1.51 V (ff_cold)
 on the extracted sampler (overstress bench, clean-clone check of ff3237f),
-so the stage keeps at least 0.14 V of margin to the kit's rating. The
-project's tighter target of the corner's supply plus 50 mV is missed, with
+so the sampler keeps at least 0.14 V of margin to the kit's rating. The
+other cells are not checked against the rating by a bench, and the top
+device of the decoder's MIDB pull-down stack (xmidna in decoder_pair)
+exceeds it at ff_cold for a moment after the comparators decide, when
+T(2k-2) and T(2k-1) fall while PHI2 is low and couple the floating stack
+nodes below VSS while MIDB sits at VDD. The project's tighter target of the corner's supply plus 50 mV is missed, with
 185 mV (ff_cold) to 312 mV (ss_cold) over the supply, at ss_cold in the
 protection device of an SF bootstrap at switch turn-off, and stands on the
 pending list as out of reach after three recorded attempts (design notes,

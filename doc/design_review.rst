@@ -437,8 +437,8 @@ sampler unless they say otherwise.
        extracted PSRR at tt fell by about 11 dB.
      - minor
      - The mirrored redraw.
-     - psrr bench on the extraction at every corner, check of 399f305: 63.6
-       and 70.9 dB at tt, 59.7 and 74.1 dB at ss_hot, 51.7 and 54.0 dB at
+     - psrr bench on the extraction at every corner with the input held at
+       +0.1 V, check of 399f305: 63.6 and 70.9 dB at tt, 59.7 and 74.1 dB at ss_hot, 51.7 and 54.0 dB at
        ss_cold and 64.8 and 67.6 dB at ff_cold, each at least the
        schematic's figure less 3 dB. The 55 dB stretch is missed at ss_cold
        alone, where the schematic reads 51.8 and 56.6 dB. The matched pairs'

@@ -197,7 +197,10 @@ other cells are not checked against the rating by a bench, and the top
 device of the decoder's MIDB pull-down stack (xmidna in decoder_pair)
 exceeds it at ff_cold for a moment after the comparators decide, when
 T(2k-2) and T(2k-1) fall while PHI2 is low and couple the floating stack
-nodes below VSS while MIDB sits at VDD. The project's tighter target of the corner's supply plus 50 mV is missed, with
+nodes about 0.40 V below VSS while MIDB sits at VDD. Its |VDS| reaches
+1.71 V in all three pairs (the sine bench at ff_cold cut to 40 cycles with
+the stack nodes saved, run once outside the check on commit a25684a,
+schematic decoder). The project's tighter target of the corner's supply plus 50 mV is missed, with
 185 mV (ff_cold) to 312 mV (ss_cold) over the supply, at ss_cold in the
 protection device of an SF bootstrap at switch turn-off, and stands on the
 pending list as out of reach after three recorded attempts (design notes,

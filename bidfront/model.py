@@ -788,17 +788,24 @@ def corrected(codes, backend, ones, weights):
     return codes / 64
 
 
+def compiled_sine():
+    """The model's sine bench, compiled once in the run folder."""
+    path = run_directory() / "model_sine.vvp"
+    if not path.is_file():
+        sources = [str(ROOT / source) for source in SOURCES]
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", path.name] + sources,
+                                  cwd=path.parent, capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise ModelError(f"iverilog: {compiled.stderr.strip()}")
+    return path
+
+
 def sine_record(parameters_path, seed, noise=True):
     """Calibration and the 4,096-point sine in Icarus; codes and engine figures."""
     directory = run_directory()
     name = "model_sine" if noise else "model_sine_noiseless"
     record = "codes.txt" if noise else "codes_noiseless.txt"
-    sources = [str(ROOT / source) for source in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", f"{name}.vvp"] + sources,
-                              cwd=directory, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise ModelError(f"iverilog: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", f"{name}.vvp", f"+params={parameters_path}",
+    result = subprocess.run(["vvp", "-n", compiled_sine().name, f"+params={parameters_path}",
                              f"+seed={seed}", f"+noise={int(noise)}", f"+record={record}"],
                             cwd=directory, capture_output=True, text=True)
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
